@@ -1,0 +1,140 @@
+FLEST critical column read, normal and test mode
+* Column 0 holds 0 in row 15 and 1 in rows 0 to 14; column 1 the reverse.
+* Cycles: column 0 and 1 in normal mode, then both in test mode.
+.include ../spice/column_array.sp
+.include ../spice/sense_slice.sp
+.include ../spice/column_decoder.sp
+.include ../spice/dummy_row.sp
+
+.param vdd=1.8
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* bench drivers: a unit inverter and a four-unit one
+.subckt driver in out vdd vss
+x1 in mid vdd vss inv
+x2 mid out vdd vss inv4
+.ends driver
+
+* stimulus, 50 MHz, inputs move 5 ns before each rise
+vclk clk_src 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0
++ 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd} 80n {vdd} 80.1n 0)
+va0 a0_src 0 pwl(0 0 25n 0 25.1n {vdd} 45n {vdd} 45.1n 0 65n 0 65.1n {vdd})
+vtm tm_src 0 pwl(0 0 45n 0 45.1n {vdd})
+xdclk clk_src clk vdd vss driver
+xda0 a0_src a0 vdd vss driver
+xda0n a0 a0_n vdd vss inv
+xdtm tm_src tm vdd vss driver
+xdtmn tm tm_n vdd vss inv
+
+* control and decode: column select a1 = 0, the accessed row always selected
+xchain clk vdd vdd vss tm tm_n dwl pre_n wl_en_n we mux_en_n phs_n phl strobe vdd vss timing_chain
+xdummy wl_en_n dwl vdd vss dummy_row
+xcol vss vdd a0 a0_n mux_en_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
+xrowgate vss vss wl_en_n wlx vdd vss nor3
+xrowdrive wlx wl vdd vss wl_driver
+
+xcells bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl vss vdd vss column_array
+xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
++ pre_n we vss phs_n phl strobe q vdd vss sense_slice
+
+* wire loads of the macro's control nets
+cpre pre_n vss 10f
+cwlen wl_en_n vss 10f
+cphs phs_n vss 8f
+cphl phl vss 8f
+cstrobe strobe vss 8f
+csel0 sel0 vss 8f
+csel1 sel1 vss 8f
+cseln0 sel_n0 vss 8f
+cseln1 sel_n1 vss 8f
+
+* next stage on q
+xload q qload vdd vss inv4
+
+* column 0: 0 over 1; column 1: 1 over 0; q starts at 1
+.ic v(xcells.xr15c0.q)=0 v(xcells.xr15c0.qb)={vdd} v(xcells.xr15c1.q)={vdd} v(xcells.xr15c1.qb)=0
+.ic v(xcells.xr0c0.q)={vdd} v(xcells.xr0c0.qb)=0 v(xcells.xr0c1.q)=0 v(xcells.xr0c1.qb)={vdd}
+.ic v(xcells.xr1c0.q)={vdd} v(xcells.xr1c0.qb)=0 v(xcells.xr1c1.q)=0 v(xcells.xr1c1.qb)={vdd}
+.ic v(xcells.xr2c0.q)={vdd} v(xcells.xr2c0.qb)=0 v(xcells.xr2c1.q)=0 v(xcells.xr2c1.qb)={vdd}
+.ic v(xcells.xr3c0.q)={vdd} v(xcells.xr3c0.qb)=0 v(xcells.xr3c1.q)=0 v(xcells.xr3c1.qb)={vdd}
+.ic v(xcells.xr4c0.q)={vdd} v(xcells.xr4c0.qb)=0 v(xcells.xr4c1.q)=0 v(xcells.xr4c1.qb)={vdd}
+.ic v(xcells.xr5c0.q)={vdd} v(xcells.xr5c0.qb)=0 v(xcells.xr5c1.q)=0 v(xcells.xr5c1.qb)={vdd}
+.ic v(xcells.xr6c0.q)={vdd} v(xcells.xr6c0.qb)=0 v(xcells.xr6c1.q)=0 v(xcells.xr6c1.qb)={vdd}
+.ic v(xcells.xr7c0.q)={vdd} v(xcells.xr7c0.qb)=0 v(xcells.xr7c1.q)=0 v(xcells.xr7c1.qb)={vdd}
+.ic v(xcells.xr8c0.q)={vdd} v(xcells.xr8c0.qb)=0 v(xcells.xr8c1.q)=0 v(xcells.xr8c1.qb)={vdd}
+.ic v(xcells.xr9c0.q)={vdd} v(xcells.xr9c0.qb)=0 v(xcells.xr9c1.q)=0 v(xcells.xr9c1.qb)={vdd}
+.ic v(xcells.xr10c0.q)={vdd} v(xcells.xr10c0.qb)=0 v(xcells.xr10c1.q)=0 v(xcells.xr10c1.qb)={vdd}
+.ic v(xcells.xr11c0.q)={vdd} v(xcells.xr11c0.qb)=0 v(xcells.xr11c1.q)=0 v(xcells.xr11c1.qb)={vdd}
+.ic v(xcells.xr12c0.q)={vdd} v(xcells.xr12c0.qb)=0 v(xcells.xr12c1.q)=0 v(xcells.xr12c1.qb)={vdd}
+.ic v(xcells.xr13c0.q)={vdd} v(xcells.xr13c0.qb)=0 v(xcells.xr13c1.q)=0 v(xcells.xr13c1.qb)={vdd}
+.ic v(xcells.xr14c0.q)={vdd} v(xcells.xr14c0.qb)=0 v(xcells.xr14c1.q)=0 v(xcells.xr14c1.qb)={vdd}
+.ic v(xs.xout.qi)={vdd} v(xs.xout.qi_n)=0
+
+.control
+set num_threads=1
+save clk wl q bl0 blb0 bl1 blb1 xs.dl xs.dlb xs.saen vdd
+tran 5p 90n 0 100p
+let half = v(vdd)[0] / 2
+
+* phase S and wordline of each read
+meas tran ts1 when v(xs.saen)=$&half rise=1
+meas tran ts2 when v(xs.saen)=$&half rise=2
+meas tran ts3 when v(xs.saen)=$&half rise=3
+meas tran ts4 when v(xs.saen)=$&half rise=4
+meas tran wr1 when v(wl)=$&half rise=1
+meas tran wf1 when v(wl)=$&half fall=1
+meas tran wr3 when v(wl)=$&half rise=3
+meas tran wf3 when v(wl)=$&half fall=3
+
+* splits at phase S
+meas tran mbl1 find v(bl0) at=$&ts1
+meas tran mblb1 find v(blb0) at=$&ts1
+meas tran mdl1 find v(xs.dl) at=$&ts1
+meas tran mdlb1 find v(xs.dlb) at=$&ts1
+meas tran mbl2 find v(bl1) at=$&ts2
+meas tran mblb2 find v(blb1) at=$&ts2
+meas tran mdl2 find v(xs.dl) at=$&ts2
+meas tran mdlb2 find v(xs.dlb) at=$&ts2
+meas tran mbl3 find v(bl0) at=$&ts3
+meas tran mblb3 find v(blb0) at=$&ts3
+meas tran mdl3 find v(xs.dl) at=$&ts3
+meas tran mdlb3 find v(xs.dlb) at=$&ts3
+meas tran mbl4 find v(bl1) at=$&ts4
+meas tran mblb4 find v(blb1) at=$&ts4
+meas tran mdl4 find v(xs.dl) at=$&ts4
+meas tran mdlb4 find v(xs.dlb) at=$&ts4
+
+* q at the end of each cycle: 0, 1, 0, 1
+meas tran q1 find v(q) at=29n
+meas tran q2 find v(q) at=49n
+meas tran q3 find v(q) at=69n
+meas tran q4 find v(q) at=89n
+
+let failed_reads = (q1 gt half) + (q2 lt half)
+let test_failed_reads = (q3 gt half) + (q4 lt half)
+let split_mv = 1000 * (mblb1 - mbl1)
+print split_mv
+let split_mv = 1000 * (mbl2 - mblb2)
+print split_mv
+let sense_split_mv = 1000 * (mdlb1 - mdl1)
+print sense_split_mv
+let sense_split_mv = 1000 * (mdl2 - mdlb2)
+print sense_split_mv
+let test_split_mv = 1000 * (mblb3 - mbl3)
+print test_split_mv
+let test_split_mv = 1000 * (mbl4 - mblb4)
+print test_split_mv
+let test_sense_split_mv = 1000 * (mdlb3 - mdl3)
+print test_sense_split_mv
+let test_sense_split_mv = 1000 * (mdl4 - mdlb4)
+print test_sense_split_mv
+let test_share_pct = 100 * (mblb3 - mbl3) / (mblb1 - mbl1)
+print test_share_pct
+let test_share_pct = 100 * (mbl4 - mblb4) / (mbl2 - mblb2)
+print test_share_pct
+let window_ps = 1e12 * (wf1 - wr1)
+let test_window_ps = 1e12 * (wf3 - wr3)
+print failed_reads test_failed_reads window_ps test_window_ps
+.endc
+.end

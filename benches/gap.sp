@@ -1,0 +1,161 @@
+FLEST sense amplifier, phase S to phase L gap against the regeneration it must cover
+* The chain and decoder run one test-mode read of column 0. Sources behind
+* the bitlines set a split of exactly dv0 on the sense nodes at phase S.
+.include ../spice/sense_slice.sp
+.include ../spice/column_decoder.sp
+.include ../spice/dummy_row.sp
+
+.param vdd=1.8 dv0=0.08
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* bench drivers: a unit inverter and a four-unit one
+.subckt driver in out vdd vss
+x1 in mid vdd vss inv
+x2 mid out vdd vss inv4
+.ends driver
+
+* one clock rise, test mode throughout
+vclk clk_src 0 pwl(0 0 2n 0 2.1n {vdd})
+vtm tm_src 0 {vdd}
+xdclk clk_src clk vdd vss driver
+xdtm tm_src tm vdd vss driver
+xdtmn tm tm_n vdd vss inv
+
+* control and decode, column 0
+xchain clk vdd vdd vss tm tm_n dwl pre_n wl_en_n we mux_en_n phs_n phl strobe vdd vss timing_chain
+xdummy wl_en_n dwl vdd vss dummy_row
+xcol vss vdd vss vdd mux_en_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
+
+* accessed pair: a colmux cell stands in for the accessed cell and joins
+* bl0 and blb0 to sources dv0 apart while the wordline is on. The sources
+* let go at the wordline end, because the column mux is still closed during
+* phase S and a resistor would keep feeding the sense nodes.
+vhigh vdd bl0_src 0
+vlow vdd blb0_src {dv0}
+xcell bl0_src blb0_src bl0 blb0 dwl wl_en_n vdd vss colmux
+
+xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
++ pre_n we vss phs_n phl strobe q vdd vss sense_slice
+
+* bitline wire
+cbl0 bl0 vss 10f
+cblb0 blb0 vss 10f
+cbl1 bl1 vss 10f
+cblb1 blb1 vss 10f
+cbl2 bl2 vss 10f
+cblb2 blb2 vss 10f
+cbl3 bl3 vss 10f
+cblb3 blb3 vss 10f
+
+* the other three bits: their muxes on the select pair, and their phase
+* drivers, each loaded by its tail or head gate
+xmux1 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
+xmux2 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
+xmux3 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
+xphs1 phs_n saen1 vdd vss inv4
+xphs2 phs_n saen2 vdd vss inv4
+xphs3 phs_n saen3 vdd vss inv4
+xphl1 phl sap_n1 vdd vss inv4
+xphl2 phl sap_n2 vdd vss inv4
+xphl3 phl sap_n3 vdd vss inv4
+csaen1 saen1 vss 4f
+csaen2 saen2 vss 4f
+csaen3 saen3 vss 4f
+csap1 sap_n1 vss 4f
+csap2 sap_n2 vss 4f
+csap3 sap_n3 vss 4f
+
+* wire loads of the macro's control nets
+cpre pre_n vss 10f
+cwlen wl_en_n vss 10f
+cphs phs_n vss 8f
+cphl phl vss 8f
+cstrobe strobe vss 8f
+cmux mux_en_n vss 2f
+csel0 sel0 vss 8f
+cseln0 sel_n0 vss 8f
+
+* next stage on q
+xload q qload vdd vss inv4
+
+.ic v(xs.xout.qi)={vdd} v(xs.xout.qi_n)=0
+
+.control
+set num_threads=1
+save xs.saen xs.sap_n xs.dl xs.dlb sel0 vdd blb0_src
+save @m.xs.xsa.xmn1a.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xs.xsa.xmn1a.msky130_fd_pr__nfet_01v8[gm] @m.xs.xsa.xmn1b.msky130_fd_pr__nfet_01v8[gm]
+save @m.xs.xsa.xmp4.msky130_fd_pr__pfet_01v8[gm]
+
+* trial read: the wordline and mux edges kick the split off dv0 by a few mV,
+* so the low source is moved by that error and the read repeated
+tran 1p 8n 0 5p
+let dv0 = v(vdd)[0] - v(blb0_src)[0]
+let half = v(vdd)[0] / 2
+meas tran trial_s when v(xs.saen)=$&half rise=1
+let trial = v(xs.dl) - v(xs.dlb)
+meas tran trial_split find trial at=$&trial_s
+let corrected = 2 * dv0 - trial_split
+alter vlow dc = $&corrected
+tran 1p 8n 0 5p
+
+let dv0 = tran1.dv0
+let supply = v(vdd)[0]
+let half = supply / 2
+let split = v(xs.dl) - v(xs.dlb)
+let vdsat_mn1 = @m.xs.xsa.xmn1a.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_mn1a = @m.xs.xsa.xmn1a.msky130_fd_pr__nfet_01v8[gm]
+let gm_mn1b = @m.xs.xsa.xmn1b.msky130_fd_pr__nfet_01v8[gm]
+let gm_mp4 = @m.xs.xsa.xmp4.msky130_fd_pr__pfet_01v8[gm]
+
+* phases at the sense amplifier, and the mux letting go
+meas tran phase_s when v(xs.saen)=$&half rise=1
+meas tran phase_l when v(xs.sap_n)=$&half fall=1
+meas tran mux_off when v(sel0)=$&half fall=1
+
+* sense nodes at both phases. The tail is still high when saen crosses
+* half supply, so VDSAT of MN1 is taken at its peak once the tail is down.
+meas tran split_s find split at=$&phase_s
+meas tran split_l find split at=$&phase_l
+meas tran high_l find v(xs.dl) at=$&phase_l
+meas tran vdsat max vdsat_mn1 from=$&phase_s to=$&phase_l
+
+* NMOS-only growth, from twice to eight times the starting split, or to
+* phase L if that comes first
+let double = 2 * split_s
+let top = 8 * split_s
+meas tran t_double when split=$&double rise=1 from=$&phase_s
+if split_l lt top
+  let top = split_l
+  let t_top = phase_l
+else
+  meas tran t_top when split=$&top rise=1 from=$&phase_s
+end
+meas tran t_vdsat when split=$&vdsat rise=1 from=$&phase_s
+
+* PMOS time constant, scaled from tdN by the peak gm of each pair
+meas tran gmn_a max gm_mn1a from=$&phase_s to=$&phase_l
+meas tran gmn_b max gm_mn1b from=$&phase_s to=$&phase_l
+meas tran gmp max gm_mp4 from=$&phase_l
+
+let gap_ps = 1e12 * (phase_l - phase_s)
+let mux_off_ps = 1e12 * (mux_off - phase_s)
+let split_mv = 1000 * split_s
+let tdn_ps = 1e12 * (t_top - t_double) / ln(top / double)
+let tdp_ps = tdn_ps * (gmn_a + gmn_b) / gmp
+let vdsat_mv = 1000 * vdsat
+let droop = supply - high_l
+let droop_mv = 1000 * droop
+let gap_needed_ps = 1e12 * (t_vdsat - phase_s)
+let nmos_term_ps = tdn_ps * ln(vdsat / (2 * dv0))
+let pmos_term_ps = 0
+if 0.9 * droop gt vdsat
+  let pmos_term_ps = tdp_ps * ln(0.9 * droop / vdsat)
+end
+let gap_formula_ps = nmos_term_ps + pmos_term_ps
+let gap_slack_ps = gap_ps - gap_needed_ps
+print split_mv gap_ps mux_off_ps tdn_ps tdp_ps vdsat_mv droop_mv
+print gap_needed_ps nmos_term_ps pmos_term_ps gap_formula_ps gap_slack_ps
+.endc
+.end

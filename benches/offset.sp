@@ -1,0 +1,141 @@
+FLEST sense amplifier offset, input-referred, by binary search
+.include ../spice/sense_slice.sp
+.include ../spice/column_decoder.sp
+
+.param vdd=1.8
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* bench drivers: a unit inverter and a four-unit one
+.subckt driver in out vdd vss
+x1 in mid vdd vss inv
+x2 mid out vdd vss inv4
+.ends driver
+
+* one read: clock, precharge off and input on at 0.1 ns, input off at
+* 1.5 ns, phase S at 1.8 ns
+vclk clk_src 0 pwl(0 0 0.1n 0 0.2n {vdd})
+vword word_src 0 pwl(0 0 0.1n 0 0.2n {vdd} 1.5n {vdd} 1.6n 0)
+vphs phs_src 0 pwl(0 {vdd} 1.8n {vdd} 1.9n 0)
+vstrobe strobe_src 0 pwl(0 0 2.5n 0 2.6n {vdd})
+xdclk clk_src ck vdd vss driver
+xdpre clk_src pre_n vdd vss driver
+xdword word_src word vdd vss driver
+xdwordn word word_n vdd vss inv
+xdphs phs_src phs_n vdd vss driver
+xdstrobe strobe_src strobe vdd vss driver
+
+* mux enable and phase L from phs_n through the chain's own gates
+xmuxen ck phs_n mux_en_n vdd vss nand2
+xgap1 phs_n gap1 vdd vss inv
+xgap2 gap1 gap2 vdd vss inv
+xgap3 gap2 phl vdd vss inv4
+
+* column 0 selected
+xcol vss vdd vss vdd mux_en_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
+
+* input: a colmux cell joins bl0 and blb0 to sources that drop below vdd
+* by the search's split. Both sources let go before phase S, because the
+* column mux still conducts while the latch regenerates.
+vhigh vdd bl0_src 0
+vlow vdd blb0_src 0
+xinput bl0_src blb0_src bl0 blb0 word word_n vdd vss colmux
+
+xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
++ pre_n vss vss phs_n phl strobe q vdd vss sense_slice
+
+* bitline wire
+cbl0 bl0 vss 10f
+cblb0 blb0 vss 10f
+cbl1 bl1 vss 10f
+cblb1 blb1 vss 10f
+cbl2 bl2 vss 10f
+cblb2 blb2 vss 10f
+cbl3 bl3 vss 10f
+cblb3 blb3 vss 10f
+
+* the other three bits: their muxes on the select pair, and their phase
+* drivers, each loaded by its tail or head gate
+xmux1 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
+xmux2 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
+xmux3 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
+xphs1 phs_n saen1 vdd vss inv4
+xphs2 phs_n saen2 vdd vss inv4
+xphs3 phs_n saen3 vdd vss inv4
+xphl1 phl sap_n1 vdd vss inv4
+xphl2 phl sap_n2 vdd vss inv4
+xphl3 phl sap_n3 vdd vss inv4
+csaen1 saen1 vss 4f
+csaen2 saen2 vss 4f
+csaen3 saen3 vss 4f
+csap1 sap_n1 vss 4f
+csap2 sap_n2 vss 4f
+csap3 sap_n3 vss 4f
+
+* wire loads of the macro's control nets
+cpre pre_n vss 10f
+cphs phs_n vss 8f
+cphl phl vss 8f
+cstrobe strobe vss 8f
+cmux mux_en_n vss 2f
+csel0 sel0 vss 8f
+cseln0 sel_n0 vss 8f
+
+* next stage on q
+xload q qload vdd vss inv4
+
+.ic v(xs.xout.qi)={vdd} v(xs.xout.qi_n)=0
+
+.control
+set num_threads=1
+save xs.dl xs.dlb xs.saen vdd
+
+* The search moves the split at the sources, bl0 minus blb0, with its low
+* side below vdd and the other at vdd as in a read. The figure is the split
+* on the sense nodes at phase S, so kicks at the sources do not count.
+let low = -0.064
+let high = 0.064
+let split_low = 1
+let split_high = 1
+let step = 0
+while step lt 9
+  let input = (low + high) / 2
+  let drop_bl = 0
+  let drop_blb = 0
+  if input lt 0
+    let drop_bl = -input
+  else
+    let drop_blb = input
+  end
+  alter vhigh dc = $&drop_bl
+  alter vlow dc = $&drop_blb
+  tran 2p 4n 0 20p
+
+  * split at phase S, decision at the end
+  let half = v(vdd)[0] / 2
+  let split = v(xs.dl) - v(xs.dlb)
+  meas tran phase_s when v(xs.saen)=$&half rise=1
+  meas tran split_s find split at=$&phase_s
+  let last = length(split) - 1
+  let decision = split[last]
+  if decision gt 0
+    let high = input
+    let split_high = split_s
+  else
+    let low = input
+    let split_low = split_s
+  end
+  echo step $&step input $&input split $&split_s decision $&decision
+  let step = step + 1
+end
+
+* A search that never turned leaves the offset outside its range, and
+* prints a word in place of a number so that the run gives no value.
+if (split_low eq 1) or (split_high eq 1)
+  echo offset_mv = beyond
+else
+  let offset_mv = 1000 * (split_low + split_high) / 2
+  print offset_mv
+end
+.endc
+.end

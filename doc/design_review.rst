@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan of FLEST was reviewed before design, and a second review of the
+plan followed. This table keeps each finding with the run or test that
+answers it in this project. Figures name their run; "the CI run" is the
+whole ``signoff run`` that ``make test`` makes, whose table lands in
+``build/signoff/flest/spec/table.md``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run here
+   * - D1
+     - serious
+     - The kit's section sf is fast NMOS with slow PMOS and fs the reverse,
+       against its header, so the planned corners ran the easiest write and
+       the kindest read disturb.
+     - The corners are named for what they do: write_cold runs fs at 1.5 V,
+       -40 C and disturb_hot runs sf at 1.95 V, 105 C.
+     - ``tests/test_devices.py`` runs ``tests/devices.sp`` at tt, ss, ff, sf
+       and fs and fails if the direction turns. It read 0.42/0.15 drives of
+       nfet 185, 145, 232, 214, 157 uA and pfet 76, 60, 97, 58, 95 uA. The
+       write bench and the macro run at both corners in the CI run.
+   * - D2
+     - serious
+     - A 2/0.3 input pair, as two extracted fingers a side, gives 10.6 mV of
+       offset sigma before the PMOS pair and the mux add theirs.
+     - Each side of the input pair is two separate 2/0.5 instances (MN1A,
+       MN1B, MN2A, MN2B).
+     - The offset bench, 100 samples at 1.5 V at each corner, on the
+       schematic (row offset_sigma). A 40-sample run at typical read
+       4.22 mV against the plan's 5.1 mV. The extracted slice is not drawn
+       yet.
+   * - D3
+     - serious
+     - The sense node lags the bitline through the mux PMOS, so dV0 and the
+       gap were set from a split that the latch never sees.
+     - The wordline ends two stages before phase S, and the splits are
+       printed on both bitlines and sense nodes.
+     - The column bench prints split_mv, sense_split_mv, test_split_mv and
+       test_sense_split_mv at every corner. At slow_cold the nominal test
+       split read 636 mV on the bitlines and 449 mV on the sense nodes, so
+       the lag is still 30% there (see below).
+   * - D4
+     - serious
+     - A window of one inverter after a NAND-NOR decoder drifts with corner,
+       and the share leaves 40 to 60%.
+     - The chain starts from the dummy wordline and counts thirteen like
+       stages to the wordline end, with the test tap on the first stage
+       through a transmission-gate selector.
+     - The column bench at all five corners prints window_ps and
+       test_share_pct. The share is 50.7 to 53% at typical but 73 to 74%
+       at slow_cold, so the row test_split_share stays pending.
+   * - D5
+     - serious
+     - Writes ended at phase S, so test mode halved the write window.
+     - Writes end on their own tap (s13), which tm does not move, and MN3 and
+       the read strobe stay off in writes.
+     - The write bench at every corner in both modes prints write_margin_ps
+       and test_end_shift_ps. Nominal margins ran from 398 ps (disturb_hot)
+       to 1440 ps (slow_cold), and test mode moved the wordline end by at
+       most 21 ps.
+   * - D6
+     - serious
+     - A sequential walk leaves q unchanged at row crossings, and words that
+       differ only in a1, a3, a4 or a5 hold equal data.
+     - Rows are read serpentine, a read with no q edge is an error, the array
+       starts opposite to what each run writes, and pattern 2 writes
+       address bits as data.
+     - ``tests/test_stimulus.py`` checks that the expected q toggles on every
+       read, and the row address_pass runs pattern 2 at typical. The planted
+       decoder slip is not run, because a fault reruns its row at every
+       corner and a macro run is too long for that. It is listed in
+       signoff/pending.
+   * - D7
+     - serious
+     - One whole-macro run was estimated at 20 minutes and CI near 170
+       CPU-minutes.
+     - Each pattern is its own run. The macro deck uses KLU and the default
+       truncation tolerance, and saves only clk, q, the supply current and
+       the run's parameters.
+     - The typical macro run and the whole CI run are timed in the README.
+   * - D8
+     - minor
+     - The write driver pulls the sense node, so q showed written data.
+     - The output latch is gated by a read strobe.
+     - The macro measurement counts any q edge in a write cycle as a bit
+       error.
+   * - D9
+     - minor
+     - A search by alterparam and reset reloads the kit at every step.
+     - The offset search steps its input with ``alter`` and no reset, nine
+       transients in one run.
+     - One offset sample takes about 2.2 s of CPU. The search was not timed
+       against an alterparam and reset version.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Answer
+     - Test or run here
+   * - 1
+     - Write and read disturb were never simulated with mismatch, so a weak
+       cell could lose its data inside the specified range.
+     - Fixed. Both now run with 100 mismatch samples at their own corners
+       and must have zero failures.
+     - Row write_mismatch (write bench, write_cold, least margin 1014 ps
+       over 100 samples) and row disturb_mismatch (disturb bench,
+       disturb_hot, zero flipped cells over 100 samples).
+   * - 2
+     - The address must be set up through the predecoder, but no setup or
+       hold time is defined or measured.
+     - Not built yet. A setup and hold bench on the macro at every corner
+       goes with the model and the controller, which use its figures.
+     - Listed in signoff/pending (setup_hold).
+   * - 3
+     - The planned slice layout leaves out the timing taps, the tm selector
+       and the output latch.
+     - Not built yet. The slice's schematic and layout must hold the taps
+       with their selector and the output latch from the start.
+     - Listed in signoff/pending (slice_layout).
+
+Open points
+-----------
+
+The column mux turns off 440 to 820 ps after phase S (gap bench), not at
+phase S, because its select runs through the column decoder's NOR3 and
+four-unit inverter while phase S has only its local driver. The latch
+therefore regenerates against the bitline as well as the data line, and at
+slow_cold the mux PMOS turns on late enough that the sense node lags the
+bitline by about 30% of the test split. Both feed the share at slow_cold and
+are for the issue that tunes corners.

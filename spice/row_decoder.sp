@@ -1,0 +1,60 @@
+* Row decoder: nand2 predecode of a[5:4] and a[3:2], a nor3 for each row with
+* the wordline enable, and the wordline drivers.
+.subckt row_decoder a5 a5_n a4 a4_n a3 a3_n a2 a2_n wl_en_n
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+
+* predecode, active low
+xpa0 a5_n a4_n pa_n0 vdd vss nand2
+xpa1 a5_n a4 pa_n1 vdd vss nand2
+xpa2 a5 a4_n pa_n2 vdd vss nand2
+xpa3 a5 a4 pa_n3 vdd vss nand2
+xpb0 a3_n a2_n pb_n0 vdd vss nand2
+xpb1 a3_n a2 pb_n1 vdd vss nand2
+xpb2 a3 a2_n pb_n2 vdd vss nand2
+xpb3 a3 a2 pb_n3 vdd vss nand2
+
+* predecode lines, each across four rows
+cpa0 pa_n0 vss 2f
+cpa1 pa_n1 vss 2f
+cpa2 pa_n2 vss 2f
+cpa3 pa_n3 vss 2f
+cpb0 pb_n0 vss 2f
+cpb1 pb_n1 vss 2f
+cpb2 pb_n2 vss 2f
+cpb3 pb_n3 vss 2f
+
+* rows: the enable always on input c, as in the dummy row
+xn0 pa_n0 pb_n0 wl_en_n x0 vdd vss nor3
+xn1 pa_n0 pb_n1 wl_en_n x1 vdd vss nor3
+xn2 pa_n0 pb_n2 wl_en_n x2 vdd vss nor3
+xn3 pa_n0 pb_n3 wl_en_n x3 vdd vss nor3
+xn4 pa_n1 pb_n0 wl_en_n x4 vdd vss nor3
+xn5 pa_n1 pb_n1 wl_en_n x5 vdd vss nor3
+xn6 pa_n1 pb_n2 wl_en_n x6 vdd vss nor3
+xn7 pa_n1 pb_n3 wl_en_n x7 vdd vss nor3
+xn8 pa_n2 pb_n0 wl_en_n x8 vdd vss nor3
+xn9 pa_n2 pb_n1 wl_en_n x9 vdd vss nor3
+xn10 pa_n2 pb_n2 wl_en_n x10 vdd vss nor3
+xn11 pa_n2 pb_n3 wl_en_n x11 vdd vss nor3
+xn12 pa_n3 pb_n0 wl_en_n x12 vdd vss nor3
+xn13 pa_n3 pb_n1 wl_en_n x13 vdd vss nor3
+xn14 pa_n3 pb_n2 wl_en_n x14 vdd vss nor3
+xn15 pa_n3 pb_n3 wl_en_n x15 vdd vss nor3
+
+xd0 x0 wl0 vdd vss wl_driver
+xd1 x1 wl1 vdd vss wl_driver
+xd2 x2 wl2 vdd vss wl_driver
+xd3 x3 wl3 vdd vss wl_driver
+xd4 x4 wl4 vdd vss wl_driver
+xd5 x5 wl5 vdd vss wl_driver
+xd6 x6 wl6 vdd vss wl_driver
+xd7 x7 wl7 vdd vss wl_driver
+xd8 x8 wl8 vdd vss wl_driver
+xd9 x9 wl9 vdd vss wl_driver
+xd10 x10 wl10 vdd vss wl_driver
+xd11 x11 wl11 vdd vss wl_driver
+xd12 x12 wl12 vdd vss wl_driver
+xd13 x13 wl13 vdd vss wl_driver
+xd14 x14 wl14 vdd vss wl_driver
+xd15 x15 wl15 vdd vss wl_driver
+.ends row_decoder

@@ -1,0 +1,208 @@
+"""Write-then-read stimulus for the 64 x 4 SRAM macro and its expected data."""
+
+import argparse
+from dataclasses import dataclass
+from pathlib import Path
+
+# timing
+PERIOD = 20e-9
+FIRST_RISE = 20e-9
+HIGH_TIME = 10e-9
+SETUP = 5e-9
+EDGE = 100e-12
+
+# organisation
+ROWS = 16
+COLUMNS = 16
+SELECTS = 4
+WORD_BITS = 4
+WORDS = ROWS * SELECTS
+WRITE_CYCLES = WORDS
+READ_CYCLES = WORDS
+CYCLES = WRITE_CYCLES + READ_CYCLES
+RUN_END = FIRST_RISE + CYCLES * PERIOD
+
+PATTERNS = (0, 1, 2)
+ADDRESS_PINS = ("a5", "a4", "a3", "a2", "a1", "a0")
+DATA_PINS = ("d3", "d2", "d1", "d0")
+INPUT_PINS = ("clk", "cen", "wen") + ADDRESS_PINS + DATA_PINS + ("tm",)
+ARRAY_PATH = "xflest.xarray"
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_OUT = ROOT / "benches" / "macro_stimulus.sp"
+
+
+@dataclass(frozen=True)
+class Cycle:
+    index: int
+    rise: float
+    is_write: bool
+    address: int
+    data: tuple
+
+
+def rise_time(index):
+    return FIRST_RISE + index * PERIOD
+
+
+def split_address(address):
+    return address >> 2, address & 3
+
+
+def word_data(pattern, address):
+    """Bits d3..d0 of a word as written, which is also the q a read expects."""
+    row, select = split_address(address)
+    if pattern == 2:
+        return ((address >> 5) & 1, (address >> 4) & 1, (address >> 3) & 1, (address >> 1) & 1)
+    if pattern not in (0, 1):
+        raise ValueError(f"pattern must be 0, 1 or 2, not {pattern}")
+    bit = (row + select + pattern) % 2
+    return (bit,) * WORD_BITS
+
+
+def cell_value(pattern, row, column):
+    """Value written into array cell (row, column); bit i sits in column 4*i + select."""
+    bit, select = divmod(column, SELECTS)
+    return word_data(pattern, row * SELECTS + select)[WORD_BITS - 1 - bit]
+
+
+def read_order():
+    order = []
+    for row in range(ROWS):
+        selects = range(SELECTS) if row % 2 == 0 else reversed(range(SELECTS))
+        order.extend(row * SELECTS + select for select in selects)
+    return order
+
+
+def cycles(pattern=0):
+    records = []
+    for address in range(WRITE_CYCLES):
+        records.append(Cycle(address, rise_time(address), True, address, word_data(pattern, address)))
+    for offset, address in enumerate(read_order()):
+        index = WRITE_CYCLES + offset
+        records.append(Cycle(index, rise_time(index), False, address, word_data(pattern, address)))
+    return records
+
+
+def expected_reads(pattern):
+    return [cycle for cycle in cycles(pattern) if not cycle.is_write]
+
+
+# numparam expressions
+
+def level(values):
+    """Pin level as a numparam expression, given its logic value under patterns 0, 1 and 2."""
+    if len(set(values)) == 1:
+        return "{vdd}" if values[0] else "0"
+    terms = [f"(pattern=={pattern})" for pattern, value in zip(PATTERNS, values) if value]
+    if len(terms) == 1:
+        return "{vdd*" + terms[0] + "}"
+    return "{vdd*(" + "+".join(terms) + ")}"
+
+
+TM_LEVEL = "{vdd*(tm!=0)}"
+
+
+def pin_levels(pin):
+    """Level of a pin before cycle 0 and then in each cycle."""
+    per_pattern = [cycles(pattern) for pattern in PATTERNS]
+    levels = []
+    for position, cycle in enumerate(per_pattern[0]):
+        if pin == "cen":
+            levels.append("0")
+        elif pin == "wen":
+            levels.append("0" if cycle.is_write else "{vdd}")
+        elif pin == "tm":
+            levels.append(TM_LEVEL)
+        elif pin in ADDRESS_PINS:
+            bit = 5 - ADDRESS_PINS.index(pin)
+            levels.append("{vdd}" if (cycle.address >> bit) & 1 else "0")
+        elif cycle.is_write:
+            bit = DATA_PINS.index(pin)
+            levels.append(level(tuple(records[position].data[bit] for records in per_pattern)))
+        else:
+            levels.append(levels[-1])
+
+    # Hold cen and wen high until the first cycle so the macro idles while the
+    # operating point settles; the other pins start at their cycle-0 levels.
+    idle = "{vdd}" if pin in ("cen", "wen") else levels[0]
+    return [idle] + levels
+
+
+# rendering
+
+def time_text(seconds):
+    picoseconds = round(seconds * 1e12)
+    whole, fraction = divmod(picoseconds, 1000)
+    return f"{whole}.{fraction:03d}".rstrip("0").rstrip(".") + "n"
+
+
+def pwl_line(pin, points):
+    pairs = [f"{time_text(time)} {value}" for time, value in points]
+    lines = [f"V{pin}_src {pin}_src 0 PWL("]
+    for start in range(0, len(pairs), 4):
+        lines.append("+ " + " ".join(pairs[start:start + 4]))
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def clock_points():
+    points = [(0.0, "0")]
+    for index in range(CYCLES):
+        rise = rise_time(index)
+        points += [(rise, "0"), (rise + EDGE, "{vdd}"),
+                   (rise + HIGH_TIME, "{vdd}"), (rise + HIGH_TIME + EDGE, "0")]
+    return points
+
+
+def input_points(pin):
+    levels = pin_levels(pin)
+    points = [(0.0, levels[0])]
+    for index in range(CYCLES):
+        before, after = levels[index], levels[index + 1]
+        if after != before:
+            change = rise_time(index) - SETUP
+            points += [(change, before), (change + EDGE, after)]
+    if len(points) == 1:
+        points.append((RUN_END, levels[0]))
+    return points
+
+
+def initial_conditions():
+    """Pairs (node, level) that start every cell opposite to the data the run writes."""
+    entries = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            written = tuple(cell_value(pattern, row, column) for pattern in PATTERNS)
+            cell = f"{ARRAY_PATH}.xr{row}c{column}"
+            entries.append((f"{cell}.q", level(tuple(1 - value for value in written))))
+            entries.append((f"{cell}.qb", level(written)))
+    return entries
+
+
+def render():
+    lines = ["* Generated by tools/stimulus.py; do not edit by hand, rerun the generator.", ""]
+
+    lines.append("* input sources")
+    lines.append(pwl_line("clk", clock_points()))
+    for pin in INPUT_PINS[1:]:
+        lines.append(pwl_line(pin, input_points(pin)))
+    lines.append("")
+
+    lines.append("* array starts opposite to the data written")
+    entries = initial_conditions()
+    for start in range(0, len(entries), 2):
+        lines.append(".ic " + " ".join(f"v({node})={value}" for node, value in entries[start:start + 2]))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=DEFAULT_OUT)
+    arguments = parser.parse_args(argv)
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    arguments.out.write_text(render())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,95 @@
+# FLEST
+
+FLEST is a 256-bit six-transistor SRAM macro for a SKY130 microcontroller:
+16 rows by 16 columns, read and written as 64 words of 4 bits through 4:1
+column muxes, at 50 MHz from 1.5 to 1.95 V and -40 to 105 C. Each bit has a
+full-complementary sense latch that fires in two phases from an inverter
+timing chain. A test-mode pin (tm) moves the wordline end and phase S to an
+early tap of that chain, so a tester reads every word with about half the
+normal bitline split, and a part that passes in test mode keeps that margin
+in normal mode.
+
+Every device is nfet_01v8 or pfet_01v8 of sky130A. The leaf cells are xschem
+schematics in `cells/`, the levels above are SPICE in `spice/`, and the
+benches are plain ngspice decks in `benches/`.
+
+```
+ clk ─► input latches ─► row predecode (NAND2) ─► row decode (NOR3) ─► WL drivers ─► 16 wordlines
+  │     cen wen a d tm                                   └─► dummy NOR3 + driver ─► dummy wordline
+  │                                                                     │              │
+  └──► timing chain ◄──────────── starts from the dummy wordline ───────┘              ▼
+          │  pre_n, wl_en, mux_en, write tap, wordline end and phase S              16 x 16 array
+          │  (tm selects the early tap)                                             16 bitline pairs
+          ▼
+       phase S, phase L, read strobe ──► 4 sense slices, one a bit: 4 x (precharge, TG mux),
+                                         write driver, sense latch, output latch ──► q[3:0]
+```
+
+## Results
+
+All figures are on the schematic, because no block is drawn yet. Each names
+the run that made it: `sim` is `signoff sim signoff/flest.toml BENCH` at the
+corners given, run while designing on 2026-12-25.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| function_typ | 0 bit errors | 0 (pattern 0) | sim macro, typ, pattern 0 |
+| test_mode_pass | 0 bit errors | 0 (pattern 0) | sim macro, typ, pattern 0, tm 1 |
+| access at typical | | 3.19 ns, 2.74 ns in test mode | sim macro, typ, pattern 0 |
+| read_energy | at most 3.0 pJ | 6.40 pJ, pending | sim macro, typ, pattern 0 |
+| column_reads | 0 failed reads | 0 of 100 | sim column, slow_cold, 100 samples |
+| column_reads_1v35 (stretch) | 0 failed reads | 0 of 100 | sim column, slow_cold, 1.35 V, 100 samples |
+| split | at least 100 mV | 627 mV at slow_hot | sim column, five corners, nominal |
+| test_split_share | 40 to 60% | 50.7 to 74.1%, pending (slow_cold) | sim column, five corners, nominal |
+| write_margin | at least 0 ps | 398 ps at disturb_hot | sim write, five corners, nominal |
+| write_mismatch | at least 0 ps | 1014 ps, least of 100 | sim write, write_cold, 100 samples |
+| disturb_mismatch | 0 flipped cells | 0 of 100 | sim disturb, disturb_hot, 100 samples |
+| gap_slack | at least 0 ps | 28 ps at disturb_hot | sim gap, five corners, nominal |
+| offset_sigma | at most 10 mV | 4.22 mV (40 samples) | sim offset, typ, 1.5 V, 40 samples |
+
+The rows that are not met, and the parts not built yet, are listed in
+`signoff/pending`, which `make test` prints.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | a rising edge starts an access; the high phase is the access, the low phase precharges |
+| cen | in | chip enable, active low |
+| wen | in | write enable, active low |
+| a[5:0] | in | word address: a[5:2] selects the row, a[1:0] the column of each 4:1 mux |
+| d[3:0] | in | write data |
+| tm | in | test mode: wordline end and phase S from the early tap |
+| q[3:0] | out | read data, held through writes and idle cycles until the next read |
+| vdd, vss | supply | one supply, 1.5 to 1.95 V |
+
+cen, wen, a, d and tm pass through latches that are transparent while clk is
+low. Bit i of a word lives in columns 4i to 4i+3.
+
+## Using it
+
+Two commands set everything up:
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the cells and runs the whole macro at typical (both patterns, the address pass and test mode), printing bit_errors, access_ns, read_energy_pj and quiet_reads |
+| `make test` | builds everything from source, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and prints `signoff/pending` |
+
+`.ci/run` installs what it uses and calls `make test`.
+
+The project needs these tools on PATH: `signoff` (the sign-off command),
+ngspice 45, xschem, GNU make and Python 3 with pytest, and the sky130A kit
+under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the
+verdict is SIGNOFF OPEN.
+
+## Run time
+
+One typical macro run (pattern 0, 128 cycles, 2.6 us) took 930 s of CPU
+and 936 s of wall time on one thread, with another macro run beside it.
+About 165 s of that is ngspice expanding the kit's device subcircuits.
+
+## Documents
+
+- `doc/design_review.rst`: the review findings and the run that answers each
+- `doc/failures.rst`: design failures met on the way, with cause and fix
