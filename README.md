@@ -27,28 +27,32 @@ benches are plain ngspice decks in `benches/`.
 
 ## Results
 
-All figures are on the schematic, because no block is drawn yet. Each names
-the run that made it: `sim` is `signoff sim signoff/flest.toml BENCH` at the
-corners given, run while designing on 2026-12-25.
+All figures are on the schematic, because no block is drawn yet. They come
+from the whole `signoff run` of a clean-clone CI run on 2026-12-25 (8 cores),
+whose table is `build/signoff/flest/spec/table.md`. The offset figure is one
+typical row of 100 samples at 1.5 V.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Where |
 |---|---|---|---|
-| function_typ | 0 bit errors | 0 (pattern 0) | sim macro, typ, pattern 0 |
-| test_mode_pass | 0 bit errors | 0 (pattern 0) | sim macro, typ, pattern 0, tm 1 |
-| access at typical | | 3.19 ns, 2.74 ns in test mode | sim macro, typ, pattern 0 |
-| read_energy | at most 3.0 pJ | 6.40 pJ, pending | sim macro, typ, pattern 0 |
-| column_reads | 0 failed reads | 0 of 100 | sim column, slow_cold, 100 samples |
-| column_reads_1v35 (stretch) | 0 failed reads | 0 of 100 | sim column, slow_cold, 1.35 V, 100 samples |
-| split | at least 100 mV | 627 mV at slow_hot | sim column, five corners, nominal |
-| test_split_share | 40 to 60% | 50.7 to 74.1%, pending (slow_cold) | sim column, five corners, nominal |
-| write_margin | at least 0 ps | 398 ps at disturb_hot | sim write, five corners, nominal |
-| write_mismatch | at least 0 ps | 1014 ps, least of 100 | sim write, write_cold, 100 samples |
-| disturb_mismatch | 0 flipped cells | 0 of 100 | sim disturb, disturb_hot, 100 samples |
-| gap_slack | at least 0 ps | 28 ps at disturb_hot | sim gap, five corners, nominal |
-| offset_sigma | at most 10 mV | 4.22 mV (40 samples) | sim offset, typ, 1.5 V, 40 samples |
+| function_typ | 0 bit errors | 0 | typ, patterns 0 and 1 |
+| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 |
+| access_time | at most 6.0 ns | 6.06 ns, pending | slow_cold, pattern 1 (slow_hot 5.33 ns, typ 3.19 ns) |
+| offset_sigma | at most 10 mV | 4.02 mV | typ, 1.5 V, 100 samples |
+| column_reads | 0 failed reads | 0 | slow_cold and slow_hot, 100 samples each |
+| column_reads_1v35 (stretch) | 0 failed reads | 0 | slow_cold and slow_hot at 1.35 V, 100 samples each |
+| split | at least 100 mV | 627 mV | slow_hot (typ 824 mV) |
+| test_split_share | 40 to 60% | 50.7 to 74.1%, pending | 74.1% at slow_cold, the other corners 50.7 to 55.6% |
+| read_energy | at most 3.0 pJ | 6.40 pJ, pending | typ, pattern 0 |
+| address_pass | 0 bit errors | 0 | typ, pattern 2 |
+| test_mode_pass | 0 bit errors | 0 | typ, patterns 0 and 1, tm 1 (access 2.74 ns) |
+| write_margin | at least 0 ps | 398 ps | disturb_hot, both modes (slow_cold 1419 ps) |
+| write_mismatch | at least 0 ps | 1014 ps | write_cold, least of 100 samples |
+| disturb_mismatch | 0 flipped cells | 0 | disturb_hot, 100 samples |
+| gap_slack | at least 0 ps | 28 ps | disturb_hot (slow_cold 279 ps) |
 
 The rows that are not met, and the parts not built yet, are listed in
-`signoff/pending`, which `make test` prints.
+`signoff/pending`, which `make test` prints. The model, the March C-
+controller and the slice layout are not built yet.
 
 ## Ports
 
@@ -85,9 +89,19 @@ verdict is SIGNOFF OPEN.
 
 ## Run time
 
-One typical macro run (pattern 0, 128 cycles, 2.6 us) took 930 s of CPU
-and 936 s of wall time on one thread, with another macro run beside it.
-About 165 s of that is ngspice expanding the kit's device subcircuits.
+A whole-macro run (one pattern, 128 cycles, 2.6 us) takes about 15.5 minutes
+on one thread. The typical run of pattern 0 took 930 s of CPU and 936 s of
+wall time while designing, and 1012 s of wall time in the CI run beside six
+others. About 165 s of each run is ngspice expanding the kit's device
+subcircuits before the analysis starts. Each macro run holds about 2.5 GB,
+so `make test` runs as many jobs as there are cores or 3 GB blocks of free
+memory, whichever is fewer.
+
+The whole CI run (`.ci/run` on a clean clone) took 3802 s (63 minutes) of
+`make test` on 8 cores, of which 3764 s were the benches. It spends about
+450 CPU-minutes, 200 of them in the 13 macro runs, so a 2-core machine needs
+about four hours. That is over the 30 minutes that CI aims at, and over the
+plan's 80 minutes for 2 cores.
 
 ## Documents
 
