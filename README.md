@@ -29,8 +29,8 @@ benches are plain ngspice decks in `benches/`.
 
 All figures are on the schematic, because no block is drawn yet. They come
 from the whole `signoff run` of a clean-clone CI run on 2026-12-25 (8 cores),
-whose table is `build/signoff/flest/spec/table.md`. The offset figure is one
-typical row of 100 samples at 1.5 V.
+whose table is `build/signoff/flest/spec/table.md`. signoff runs the
+mismatch rows with no corners of their own, such as offset_sigma, at typical.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
