@@ -90,7 +90,7 @@ First review
        truncation tolerance, and saves only clk, q, the supply current and
        the run's parameters.
      - The typical macro run took 930 s of CPU and 936 s of wall time, and
-       the whole clean-clone CI run 3802 s on 8 cores (README, Run time).
+       the whole clean-clone CI run 4532 s on 8 cores (README, Run time).
        A macro run is 15.5 minutes, so the plan's 15 minutes holds, but CI
        is over its 30-minute aim.
    * - D8

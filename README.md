@@ -97,11 +97,12 @@ subcircuits before the analysis starts. Each macro run holds about 2.5 GB,
 so `make test` runs as many jobs as there are cores or 3 GB blocks of free
 memory, whichever is fewer.
 
-The whole CI run (`.ci/run` on a clean clone) took 3802 s (63 minutes) of
-`make test` on 8 cores, of which 3764 s were the benches. It spends about
-450 CPU-minutes, 200 of them in the 13 macro runs, so a 2-core machine needs
-about four hours. That is over the 30 minutes that CI aims at, and over the
-plan's 80 minutes for 2 cores.
+The whole CI run (`.ci/run` on a clean clone of commit 39b2739) took 4532 s
+(76 minutes) of `make test` on 8 cores, of which 4458 s were the spec benches
+and 64 s the planted faults; the clean-clone run of commit bcf0cbf, with one
+fault fewer, took 3802 s. The bcf0cbf run spent about 450 CPU-minutes, 200 of
+them in the 13 macro runs, so a 2-core machine needs about four hours. That is
+over the 30 minutes that CI aims at, and over the plan's 80 minutes for 2 cores.
 
 ## Documents
 
