@@ -4,8 +4,8 @@ Design review
 The plan of FLEST was reviewed before design, and a second review of the
 plan followed. This table keeps each finding with the run or test that
 answers it in this project. Figures name their run; "the CI run" is the
-whole ``signoff run`` that ``make test`` makes, whose table lands in
-``build/signoff/flest/spec/table.md``.
+whole ``signoff run`` that ``make test`` made on a clean clone of commit
+39b2739, whose table lands in ``build/signoff/flest/spec/table.md``.
 
 First review
 ------------
@@ -27,9 +27,10 @@ First review
      - The corners are named for what they do: write_cold runs fs at 1.5 V,
        -40 C and disturb_hot runs sf at 1.95 V, 105 C.
      - ``tests/test_devices.py`` runs ``tests/devices.sp`` at tt, ss, ff, sf
-       and fs and fails if the direction turns. It read 0.42/0.15 drives of
-       nfet 185, 145, 232, 214, 157 uA and pfet 76, 60, 97, 58, 95 uA. The
-       write bench and the macro run at both corners in the CI run.
+       and fs and fails if the direction turns. Under ``pytest -s`` it
+       printed 0.42/0.15 drives of nfet 185, 145, 232, 214, 157 uA and pfet
+       76, 60, 97, 58, 95 uA. The write bench and the macro run at both
+       corners in the CI run.
    * - D2
      - serious
      - A 2/0.3 input pair, as two extracted fingers a side, gives 10.6 mV of
@@ -91,8 +92,9 @@ First review
        the run's parameters.
      - The typical macro run took 930 s of CPU and 936 s of wall time, and
        the whole clean-clone CI run 4532 s on 8 cores (README, Run time).
-       A macro run is 15.5 minutes, so the plan's 15 minutes holds, but CI
-       is over its 30-minute aim.
+       A macro run is 15.5 minutes, half a minute over the plan's 15 and
+       under the 20 past which the plan changes the deck, and CI is over
+       its 30-minute aim.
    * - D8
      - minor
      - The write driver pulls the sense node, so q showed written data.

@@ -28,9 +28,10 @@ benches are plain ngspice decks in `benches/`.
 ## Results
 
 All figures are on the schematic, because no block is drawn yet. They come
-from the whole `signoff run` of a clean-clone CI run on 2026-12-25 (8 cores),
-whose table is `build/signoff/flest/spec/table.md`. signoff runs the
-mismatch rows with no corners of their own, such as offset_sigma, at typical.
+from the whole `signoff run` of the clean-clone CI run of commit 39b2739 on
+2026-12-25 (8 cores): its table `build/signoff/flest/spec/table.md`, and for
+the typical access times its macro logs. signoff runs the mismatch rows with
+no corners of their own, such as offset_sigma, at typical.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -91,11 +92,11 @@ verdict is SIGNOFF OPEN.
 
 A whole-macro run (one pattern, 128 cycles, 2.6 us) takes about 15.5 minutes
 on one thread. The typical run of pattern 0 took 930 s of CPU and 936 s of
-wall time while designing, and 1012 s of wall time in the CI run beside six
-others. About 165 s of each run is ngspice expanding the kit's device
-subcircuits before the analysis starts. Each macro run holds about 2.5 GB,
-so `make test` runs as many jobs as there are cores or 3 GB blocks of free
-memory, whichever is fewer.
+wall time while designing, and 1046 s of wall time in the clean-clone CI run
+of commit 39b2739 beside seven others. About 165 s of each run is ngspice
+expanding the kit's device subcircuits before the analysis starts. Each macro
+run holds about 2.5 GB, so `make test` runs as many jobs as there are cores or
+3 GB blocks of free memory, whichever is fewer.
 
 The whole CI run (`.ci/run` on a clean clone of commit 39b2739) took 4532 s
 (76 minutes) of `make test` on 8 cores, of which 4458 s were the spec benches
