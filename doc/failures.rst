@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while building FLEST, with its cause and the fix
-that went in.
+that went in. All figures are on the schematic. Those of the open entries
+come from the clean-clone CI run of commit 53479eb; the others come from
+``signoff sim`` runs while designing, as each entry says.
 
 Bitlines fully discharged before phase S
 ----------------------------------------
@@ -55,19 +57,30 @@ Open: test-mode share at slow_cold
 ----------------------------------
 
 At slow_cold the nominal test-mode share is 73 to 74% on the bitlines,
-against 40 to 60%. Both windows are long there (2.2 ns normal, 1.3 ns test),
+against 40 to 60%. Both windows are long there (2.11 ns normal, 1.22 ns test),
 so the normal split reaches 870 mV, near the ceiling that the falling cell
 current sets, while the test split is still growing. The sense node also
 lags the bitline in test mode (449 mV against 636 mV), because the mux
 select rises late through the column decoder at 1.5 V and -40 C. The row is
 pending until the windows are tuned over corners.
 
+Open: access time at slow_cold
+------------------------------
+
+The macro's read access is 6.06 ns at slow_cold in pattern 1, against
+6.0 ns, and 6.01 ns in pattern 0; slow_hot reads 5.33 ns and typical
+3.19 ns. The normal window of thirteen chain stages lasts 2.11 ns at
+slow_cold (column bench), far longer than the split needs, so phase S and
+the output come late. The row is pending until the windows are tuned over
+corners and the slice is extracted.
+
 Open: read energy
 -----------------
 
-The typical macro run reads 6.40 pJ an access against 3.0 pJ. Its supply
-current gives about 3.7 pJ while clk is high and 2.5 pJ while it is low,
-and the current in the last 2 ns of each cycle is below 3 uA, so nothing
+The typical macro run reads 6.40 pJ an access against 3.0 pJ. Integrated
+over the timed reads of that run (typical, pattern 0), its supply current
+gives 3.85 pJ while clk is high and 2.55 pJ while it is low, and
+the mean current in the last 2 ns of each read is below 0.4 uA, so nothing
 idles on. The bitline splits of about 0.8 V, several times what the latch
 needs, are the first suspect, and the breakdown by block is not measured
 yet.
