@@ -1,6 +1,6 @@
 # FLEST build and sign-off
 CELLS := bitcell precharge colmux write_driver sense_amp out_latch in_latch \
-         inv inv4 inv8 nand2 nand3 nor2 nor3 wl_driver tap_select timing_chain
+         inv inv4 inv8 nand2 nand2_wide nor2 nor2_wide wl_driver tap_select
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # a macro run holds about 2.5 GB
@@ -11,7 +11,7 @@ HOME ?= /tmp
 
 all: macro
 
-netlists: $(NETLISTS) spice/array.sp spice/column_array.sp benches/macro_stimulus.sp
+netlists: $(NETLISTS) spice/array.sp spice/column_array.sp benches/macro_stimulus.sp benches/energy_stimulus.sp
 
 # xschem comments out the top cell's .subckt lines; ngspice needs them.
 build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -24,7 +24,7 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 spice/array.sp spice/column_array.sp: spice/array.py
 	python3 spice/array.py
 
-benches/macro_stimulus.sp: tools/stimulus.py
+benches/macro_stimulus.sp benches/energy_stimulus.sp: tools/stimulus.py
 	python3 tools/stimulus.py
 
 macro: netlists

@@ -3,8 +3,7 @@ FLEST critical column read, normal and test mode
 * Cycles: column 0 and 1 in normal mode, then both in test mode.
 .include ../spice/column_array.sp
 .include ../spice/sense_slice.sp
-.include ../spice/column_decoder.sp
-.include ../spice/dummy_row.sp
+.include column_control.sp
 
 .param vdd=1.8
 vsupply vdd 0 {vdd}
@@ -28,26 +27,12 @@ xdtm tm_src tm vdd vss driver
 xdtmn tm tm_n vdd vss inv
 
 * control and decode: column select a1 = 0, the accessed row always selected
-xchain clk vdd vdd vss tm tm_n dwl pre_n wl_en_n we mux_en_n phs_n phl strobe vdd vss timing_chain
-xdummy wl_en_n dwl vdd vss dummy_row
-xcol vss vdd a0 a0_n mux_en_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
-xrowgate vss vss wl_en_n wlx vdd vss nor3
-xrowdrive wlx wl vdd vss wl_driver
+xctrl clk vss tm tm_n vss vdd a0 a0_n wl dwl pre_n we sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
++ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n ck ck_n vdd vss column_control
 
 xcells bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl vss vdd vss column_array
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we vss phs_n phl strobe q vdd vss sense_slice
-
-* wire loads of the macro's control nets
-cpre pre_n vss 10f
-cwlen wl_en_n vss 10f
-cphs phs_n vss 8f
-cphl phl vss 8f
-cstrobe strobe vss 8f
-csel0 sel0 vss 8f
-csel1 sel1 vss 8f
-cseln0 sel_n0 vss 8f
-cseln1 sel_n1 vss 8f
++ pre_n we vss tap_normal tap_test c_norm c_norm_n c_test c_test_n vss write_n ck ck_n q vdd vdd vdd vdd vss sense_slice
 
 * next stage on q
 xload q qload vdd vss inv4

@@ -4,8 +4,7 @@ FLEST read disturb, critical column, normal mode
 * half-selected throughout.
 .include ../spice/column_array.sp
 .include ../spice/sense_slice.sp
-.include ../spice/column_decoder.sp
-.include ../spice/dummy_row.sp
+.include column_control.sp
 
 .param vdd=1.8
 vsupply vdd 0 {vdd}
@@ -31,26 +30,12 @@ xdtm tm_src tm vdd vss driver
 xdtmn tm tm_n vdd vss inv
 
 * control and decode: column select a1 = 0, the accessed row always selected
-xchain clk vdd vdd vss tm tm_n dwl pre_n wl_en_n we mux_en_n phs_n phl strobe vdd vss timing_chain
-xdummy wl_en_n dwl vdd vss dummy_row
-xcol vss vdd a0 a0_n mux_en_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
-xrowgate vss vss wl_en_n wlx vdd vss nor3
-xrowdrive wlx wl vdd vss wl_driver
+xctrl clk vss tm tm_n vss vdd a0 a0_n wl dwl pre_n we sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
++ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n ck ck_n vdd vss column_control
 
 xcells bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl vss vdd vss column_array
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we vss phs_n phl strobe q vdd vss sense_slice
-
-* wire loads of the macro's control nets
-cpre pre_n vss 10f
-cwlen wl_en_n vss 10f
-cphs phs_n vss 8f
-cphl phl vss 8f
-cstrobe strobe vss 8f
-csel0 sel0 vss 8f
-csel1 sel1 vss 8f
-cseln0 sel_n0 vss 8f
-cseln1 sel_n1 vss 8f
++ pre_n we vss tap_normal tap_test c_norm c_norm_n c_test c_test_n vss write_n ck ck_n q vdd vdd vdd vdd vss sense_slice
 
 * next stage on q
 xload q qload vdd vss inv4
@@ -90,7 +75,7 @@ xload q qload vdd vss inv4
 + v(xcells.xr14c2.q)={vdd} v(xcells.xr14c2.qb)=0 v(xcells.xr14c3.q)=0 v(xcells.xr14c3.qb)={vdd}
 .ic v(xs.xout.qi)={vdd} v(xs.xout.qi_n)=0
 
-* the rest of row 15 and the dummy row, alternating
+* the rest of row 15, alternating
 * Without these the operating point leaves the symmetric cells balanced at
 * mid-rail, and their first wordline pulse skews the first cycle's timing.
 .ic v(xcells.xr15c4.q)=0 v(xcells.xr15c4.qb)={vdd} v(xcells.xr15c5.q)={vdd} v(xcells.xr15c5.qb)=0
@@ -99,14 +84,6 @@ xload q qload vdd vss inv4
 .ic v(xcells.xr15c10.q)=0 v(xcells.xr15c10.qb)={vdd} v(xcells.xr15c11.q)={vdd} v(xcells.xr15c11.qb)=0
 .ic v(xcells.xr15c12.q)=0 v(xcells.xr15c12.qb)={vdd} v(xcells.xr15c13.q)={vdd} v(xcells.xr15c13.qb)=0
 .ic v(xcells.xr15c14.q)=0 v(xcells.xr15c14.qb)={vdd} v(xcells.xr15c15.q)={vdd} v(xcells.xr15c15.qb)=0
-.ic v(xdummy.xc0.q)=0 v(xdummy.xc0.qb)={vdd} v(xdummy.xc1.q)={vdd} v(xdummy.xc1.qb)=0
-.ic v(xdummy.xc2.q)=0 v(xdummy.xc2.qb)={vdd} v(xdummy.xc3.q)={vdd} v(xdummy.xc3.qb)=0
-.ic v(xdummy.xc4.q)=0 v(xdummy.xc4.qb)={vdd} v(xdummy.xc5.q)={vdd} v(xdummy.xc5.qb)=0
-.ic v(xdummy.xc6.q)=0 v(xdummy.xc6.qb)={vdd} v(xdummy.xc7.q)={vdd} v(xdummy.xc7.qb)=0
-.ic v(xdummy.xc8.q)=0 v(xdummy.xc8.qb)={vdd} v(xdummy.xc9.q)={vdd} v(xdummy.xc9.qb)=0
-.ic v(xdummy.xc10.q)=0 v(xdummy.xc10.qb)={vdd} v(xdummy.xc11.q)={vdd} v(xdummy.xc11.qb)=0
-.ic v(xdummy.xc12.q)=0 v(xdummy.xc12.qb)={vdd} v(xdummy.xc13.q)={vdd} v(xdummy.xc13.qb)=0
-.ic v(xdummy.xc14.q)=0 v(xdummy.xc14.qb)={vdd} v(xdummy.xc15.q)={vdd} v(xdummy.xc15.qb)=0
 
 .control
 set num_threads=1

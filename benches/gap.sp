@@ -2,8 +2,7 @@ FLEST sense amplifier, phase S to phase L gap against the regeneration it must c
 * The chain and decoder run one test-mode read of column 0. Sources behind
 * the bitlines set a split of exactly dv0 on the sense nodes at phase S.
 .include ../spice/sense_slice.sp
-.include ../spice/column_decoder.sp
-.include ../spice/dummy_row.sp
+.include column_control.sp
 
 .param vdd=1.8 dv0=0.08
 vsupply vdd 0 {vdd}
@@ -22,10 +21,11 @@ xdclk clk_src clk vdd vss driver
 xdtm tm_src tm vdd vss driver
 xdtmn tm tm_n vdd vss inv
 
-* control and decode, column 0
-xchain clk vdd vdd vss tm tm_n dwl pre_n wl_en_n we mux_en_n phs_n phl strobe vdd vss timing_chain
-xdummy wl_en_n dwl vdd vss dummy_row
-xcol vss vdd vss vdd mux_en_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
+* control and decode, column 0, the accessed row always selected
+xctrl clk vss tm tm_n vss vdd vss vdd wl dwl pre_n we sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
++ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n ck ck_n vdd vss column_control
+xwln wl wl_n vdd vss inv
+cwl wl vss 60f
 
 * accessed pair: a colmux cell stands in for the accessed cell and joins
 * bl0 and blb0 to sources dv0 apart while the wordline is on. The sources
@@ -33,10 +33,10 @@ xcol vss vdd vss vdd mux_en_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vd
 * phase S and a resistor would keep feeding the sense nodes.
 vhigh vdd bl0_src 0
 vlow vdd blb0_src {dv0}
-xcell bl0_src blb0_src bl0 blb0 dwl wl_en_n vdd vss colmux
+xcell bl0_src blb0_src bl0 blb0 wl wl_n vdd vss colmux
 
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we vss phs_n phl strobe q vdd vss sense_slice
++ pre_n we vss tap_normal tap_test c_norm c_norm_n c_test c_test_n vss write_n ck ck_n q vdd vdd vdd vdd vss sense_slice
 
 * bitline wire
 cbl0 bl0 vss 10f
@@ -47,34 +47,6 @@ cbl2 bl2 vss 10f
 cblb2 blb2 vss 10f
 cbl3 bl3 vss 10f
 cblb3 blb3 vss 10f
-
-* the other three bits: their muxes on the select pair, and their phase
-* drivers, each loaded by its tail or head gate
-xmux1 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
-xmux2 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
-xmux3 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
-xphs1 phs_n saen1 vdd vss inv4
-xphs2 phs_n saen2 vdd vss inv4
-xphs3 phs_n saen3 vdd vss inv4
-xphl1 phl sap_n1 vdd vss inv4
-xphl2 phl sap_n2 vdd vss inv4
-xphl3 phl sap_n3 vdd vss inv4
-csaen1 saen1 vss 4f
-csaen2 saen2 vss 4f
-csaen3 saen3 vss 4f
-csap1 sap_n1 vss 4f
-csap2 sap_n2 vss 4f
-csap3 sap_n3 vss 4f
-
-* wire loads of the macro's control nets
-cpre pre_n vss 10f
-cwlen wl_en_n vss 10f
-cphs phs_n vss 8f
-cphl phl vss 8f
-cstrobe strobe vss 8f
-cmux mux_en_n vss 2f
-csel0 sel0 vss 8f
-cseln0 sel_n0 vss 8f
 
 * next stage on q
 xload q qload vdd vss inv4

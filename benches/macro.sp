@@ -49,10 +49,10 @@ cq1 q1 vss 10f
 cq0 q0 vss 10f
 
 * q starts at 0 in every slice
-.ic v(xflest.xslice0.xout.qi)=0 v(xflest.xslice0.xout.qi_n)={vdd}
-.ic v(xflest.xslice1.xout.qi)=0 v(xflest.xslice1.xout.qi_n)={vdd}
-.ic v(xflest.xslice2.xout.qi)=0 v(xflest.xslice2.xout.qi_n)={vdd}
-.ic v(xflest.xslice3.xout.qi)=0 v(xflest.xslice3.xout.qi_n)={vdd}
+.ic v(xflest.xcore.xslice0.xout.qi)=0 v(xflest.xcore.xslice0.xout.qi_n)={vdd}
+.ic v(xflest.xcore.xslice1.xout.qi)=0 v(xflest.xcore.xslice1.xout.qi_n)={vdd}
+.ic v(xflest.xcore.xslice2.xout.qi)=0 v(xflest.xcore.xslice2.xout.qi_n)={vdd}
+.ic v(xflest.xcore.xslice3.xout.qi)=0 v(xflest.xcore.xslice3.xout.qi_n)={vdd}
 
 .control
 set num_threads=1

@@ -13,26 +13,21 @@ x2 mid out vdd vss inv4
 .ends driver
 
 * one read: clock, precharge off and input on at 0.1 ns, input off at
-* 1.5 ns, phase S at 1.8 ns
+* 1.5 ns, the normal phase-S tap and the mux end at 1.8 ns
 vclk clk_src 0 pwl(0 0 0.1n 0 0.2n {vdd})
 vword word_src 0 pwl(0 0 0.1n 0 0.2n {vdd} 1.5n {vdd} 1.6n 0)
-vphs phs_src 0 pwl(0 {vdd} 1.8n {vdd} 1.9n 0)
-vstrobe strobe_src 0 pwl(0 0 2.5n 0 2.6n {vdd})
+vtap tap_src 0 pwl(0 {vdd} 1.8n {vdd} 1.9n 0)
+vmux mux_src 0 pwl(0 0 0.1n 0 0.2n {vdd} 1.8n {vdd} 1.9n 0)
 xdclk clk_src ck vdd vss driver
+xdclkn ck ck_n vdd vss inv4
 xdpre clk_src pre_n vdd vss driver
 xdword word_src word vdd vss driver
 xdwordn word word_n vdd vss inv
-xdphs phs_src phs_n vdd vss driver
-xdstrobe strobe_src strobe vdd vss driver
-
-* mux enable and phase L from phs_n through the chain's own gates
-xmuxen ck phs_n mux_en_n vdd vss nand2
-xgap1 phs_n gap1 vdd vss inv
-xgap2 gap1 gap2 vdd vss inv
-xgap3 gap2 phl vdd vss inv4
+xdtap tap_src tap_normal vdd vss driver
+xdmux mux_src mux_en vdd vss driver
 
 * column 0 selected
-xcol vss vdd vss vdd mux_en_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
+xcol vss vdd vss vdd mux_en sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
 
 * input: a colmux cell joins bl0 and blb0 to sources that drop below vdd
 * by the search's split. Both sources let go before phase S, because the
@@ -42,7 +37,7 @@ vlow vdd blb0_src 0
 xinput bl0_src blb0_src bl0 blb0 word word_n vdd vss colmux
 
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n vss vss phs_n phl strobe q vdd vss sense_slice
++ pre_n vss vss tap_normal vdd vdd vss vss vdd vss vdd ck ck_n q vdd vdd vdd vdd vss sense_slice
 
 * bitline wire
 cbl0 bl0 vss 10f
@@ -55,29 +50,29 @@ cbl3 bl3 vss 10f
 cblb3 blb3 vss 10f
 
 * the other three bits: their muxes on the select pair, and their phase
-* drivers, each loaded by its tail or head gate
+* drivers, each loaded by its tail or head gate and strobe gates
 xmux1 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
 xmux2 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
 xmux3 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
-xphs1 phs_n saen1 vdd vss inv4
-xphs2 phs_n saen2 vdd vss inv4
-xphs3 phs_n saen3 vdd vss inv4
-xphl1 phl sap_n1 vdd vss inv4
-xphl2 phl sap_n2 vdd vss inv4
-xphl3 phl sap_n3 vdd vss inv4
-csaen1 saen1 vss 4f
-csaen2 saen2 vss 4f
-csaen3 saen3 vss 4f
-csap1 sap_n1 vss 4f
-csap2 sap_n2 vss 4f
-csap3 sap_n3 vss 4f
+xother1 tap_normal vdd vdd vss vss vdd vss vdd ck ck_n saen1 sap_n1 strobe1 vdd vss slice_timing
+xother2 tap_normal vdd vdd vss vss vdd vss vdd ck ck_n saen2 sap_n2 strobe2 vdd vss slice_timing
+xother3 tap_normal vdd vdd vss vss vdd vss vdd ck ck_n saen3 sap_n3 strobe3 vdd vss slice_timing
+csaen1 saen1 vss 3f
+csaen2 saen2 vss 3f
+csaen3 saen3 vss 3f
+csap1 sap_n1 vss 3f
+csap2 sap_n2 vss 3f
+csap3 sap_n3 vss 3f
+cstrobe1 strobe1 vss 4f
+cstrobe2 strobe2 vss 4f
+cstrobe3 strobe3 vss 4f
 
 * wire loads of the macro's control nets
 cpre pre_n vss 10f
-cphs phs_n vss 8f
-cphl phl vss 8f
-cstrobe strobe vss 8f
-cmux mux_en_n vss 2f
+cck ck vss 8f
+cck_n ck_n vss 8f
+ctapn tap_normal vss 8f
+cmux mux_en vss 2f
 csel0 sel0 vss 8f
 cseln0 sel_n0 vss 8f
 

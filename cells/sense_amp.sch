@@ -42,13 +42,13 @@ C {devices/lab_pin.sym} 470 280 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 430 250 0 0 {name=l19 lab=saen}
 C {devices/lab_pin.sym} 470 250 0 0 {name=l20 lab=vss}
 T {tail on phase S: wide for a short tdN} 430 295 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP4 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP4 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l21 lab=head}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l22 lab=st}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l23 lab=sc}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l24 lab=vdd}
-T {2/0.5: offset under 2 mV after the phase-L gain} -20 -355 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MP5 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.5: offset under 2 mV after the phase-L gain, and a third of the 2/0.5 load on the sense nodes} -20 -355 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MP5 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l25 lab=head}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l26 lab=sc}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l27 lab=st}

@@ -7,18 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -30 -15 30 50 {}
-B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=in}
+B 4 -30 -15 30 70 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=sel dir=in}
 L 4 -40 0 -30 0 {}
-T {a} -27 -5 0 0 0.15 0.15 {}
+T {sel} -27 -5 0 0 0.15 0.15 {}
+B 5 -42.5 17.5 -37.5 22.5 {name=en dir=in}
+L 4 -40 20 -30 20 {}
+T {en} -27 15 0 0 0.15 0.15 {}
 B 5 37.5 -2.5 42.5 2.5 {name=wl dir=out}
 L 4 30 0 40 0 {}
 T {wl} 27 -5 0 1 0.15 0.15 {}
-B 5 -42.5 17.5 -37.5 22.5 {name=vdd dir=inout}
-L 4 -40 20 -30 20 {}
-T {vdd} -27 15 0 0 0.15 0.15 {}
-B 5 -42.5 37.5 -37.5 42.5 {name=vss dir=inout}
+B 5 -42.5 37.5 -37.5 42.5 {name=vdd dir=inout}
 L 4 -40 40 -30 40 {}
-T {vss} -27 35 0 0 0.15 0.15 {}
+T {vdd} -27 35 0 0 0.15 0.15 {}
+B 5 -42.5 57.5 -37.5 62.5 {name=vss dir=inout}
+L 4 -40 60 -30 60 {}
+T {vss} -27 55 0 0 0.15 0.15 {}
 T {@symname} -30 -32 0 0 0.2 0.2 {}
 T {@name} 0 -32 0 0 0.2 0.2 {}

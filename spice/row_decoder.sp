@@ -1,6 +1,6 @@
-* Row decoder: nand2 predecode of a[5:4] and a[3:2], a nor3 for each row with
-* the wordline enable, and the wordline drivers.
-.subckt row_decoder a5 a5_n a4 a4_n a3 a3_n a2 a2_n wl_en_n
+* Row decoder: nand2 predecode of a[5:4] and a[3:2], a nor2 for each row, and
+* the wordline drivers, which take the wordline enable.
+.subckt row_decoder a5 a5_n a4 a4_n a3 a3_n a2 a2_n wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * predecode, active low
@@ -23,38 +23,40 @@ cpb1 pb_n1 vss 2f
 cpb2 pb_n2 vss 2f
 cpb3 pb_n3 vss 2f
 
-* rows: the enable always on input c, as in the dummy row
-xn0 pa_n0 pb_n0 wl_en_n x0 vdd vss nor3
-xn1 pa_n0 pb_n1 wl_en_n x1 vdd vss nor3
-xn2 pa_n0 pb_n2 wl_en_n x2 vdd vss nor3
-xn3 pa_n0 pb_n3 wl_en_n x3 vdd vss nor3
-xn4 pa_n1 pb_n0 wl_en_n x4 vdd vss nor3
-xn5 pa_n1 pb_n1 wl_en_n x5 vdd vss nor3
-xn6 pa_n1 pb_n2 wl_en_n x6 vdd vss nor3
-xn7 pa_n1 pb_n3 wl_en_n x7 vdd vss nor3
-xn8 pa_n2 pb_n0 wl_en_n x8 vdd vss nor3
-xn9 pa_n2 pb_n1 wl_en_n x9 vdd vss nor3
-xn10 pa_n2 pb_n2 wl_en_n x10 vdd vss nor3
-xn11 pa_n2 pb_n3 wl_en_n x11 vdd vss nor3
-xn12 pa_n3 pb_n0 wl_en_n x12 vdd vss nor3
-xn13 pa_n3 pb_n1 wl_en_n x13 vdd vss nor3
-xn14 pa_n3 pb_n2 wl_en_n x14 vdd vss nor3
-xn15 pa_n3 pb_n3 wl_en_n x15 vdd vss nor3
+* row selects
+xn0 pa_n0 pb_n0 x0 vdd vss nor2
+xn1 pa_n0 pb_n1 x1 vdd vss nor2
+xn2 pa_n0 pb_n2 x2 vdd vss nor2
+xn3 pa_n0 pb_n3 x3 vdd vss nor2
+xn4 pa_n1 pb_n0 x4 vdd vss nor2
+xn5 pa_n1 pb_n1 x5 vdd vss nor2
+xn6 pa_n1 pb_n2 x6 vdd vss nor2
+xn7 pa_n1 pb_n3 x7 vdd vss nor2
+xn8 pa_n2 pb_n0 x8 vdd vss nor2
+xn9 pa_n2 pb_n1 x9 vdd vss nor2
+xn10 pa_n2 pb_n2 x10 vdd vss nor2
+xn11 pa_n2 pb_n3 x11 vdd vss nor2
+xn12 pa_n3 pb_n0 x12 vdd vss nor2
+xn13 pa_n3 pb_n1 x13 vdd vss nor2
+xn14 pa_n3 pb_n2 x14 vdd vss nor2
+xn15 pa_n3 pb_n3 x15 vdd vss nor2
 
-xd0 x0 wl0 vdd vss wl_driver
-xd1 x1 wl1 vdd vss wl_driver
-xd2 x2 wl2 vdd vss wl_driver
-xd3 x3 wl3 vdd vss wl_driver
-xd4 x4 wl4 vdd vss wl_driver
-xd5 x5 wl5 vdd vss wl_driver
-xd6 x6 wl6 vdd vss wl_driver
-xd7 x7 wl7 vdd vss wl_driver
-xd8 x8 wl8 vdd vss wl_driver
-xd9 x9 wl9 vdd vss wl_driver
-xd10 x10 wl10 vdd vss wl_driver
-xd11 x11 wl11 vdd vss wl_driver
-xd12 x12 wl12 vdd vss wl_driver
-xd13 x13 wl13 vdd vss wl_driver
-xd14 x14 wl14 vdd vss wl_driver
-xd15 x15 wl15 vdd vss wl_driver
+xd0 x0 wl_en wl0 vdd vss wl_driver
+xd1 x1 wl_en wl1 vdd vss wl_driver
+xd2 x2 wl_en wl2 vdd vss wl_driver
+xd3 x3 wl_en wl3 vdd vss wl_driver
+xd4 x4 wl_en wl4 vdd vss wl_driver
+xd5 x5 wl_en wl5 vdd vss wl_driver
+xd6 x6 wl_en wl6 vdd vss wl_driver
+xd7 x7 wl_en wl7 vdd vss wl_driver
+xd8 x8 wl_en wl8 vdd vss wl_driver
+xd9 x9 wl_en wl9 vdd vss wl_driver
+xd10 x10 wl_en wl10 vdd vss wl_driver
+xd11 x11 wl_en wl11 vdd vss wl_driver
+xd12 x12 wl_en wl12 vdd vss wl_driver
+xd13 x13 wl_en wl13 vdd vss wl_driver
+xd14 x14 wl_en wl14 vdd vss wl_driver
+xd15 x15 wl_en wl15 vdd vss wl_driver
+* wl_en wire across 16 rows
+cwlen wl_en vss 10f
 .ends row_decoder

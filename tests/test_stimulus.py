@@ -81,7 +81,7 @@ def test_pattern_0_is_a_physical_checkerboard_and_1_its_inverse():
 # generated deck
 
 def test_initial_conditions_oppose_written_data():
-    entries = re.findall(r"v\(xflest\.xarray\.xr(\d+)c(\d+)\.(qb?)\)=(\S+)", stimulus.render())
+    entries = re.findall(r"v\(xflest\.xcore\.xarray\.xr(\d+)c(\d+)\.(qb?)\)=(\S+)", stimulus.render())
     assert len(entries) == 512
     for pattern in stimulus.PATTERNS:
         cells = written_cells(pattern)

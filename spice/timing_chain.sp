@@ -1,0 +1,92 @@
+* Timing chain: gated clock, wordline enable, precharge, and the inverter
+* chain from the dummy wordline with its taps.
+.subckt timing_chain clk en write tm tm_n dwl ck ck_n pre_n wl_en dummy_en end_n we
++ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n vdd vss
+
+* gated clock
+xck clk en ck_n vdd vss nand2
+xckb ck_n ck vdd vss inv8
+
+* late clock: wl_en waits for the predecoder and the row nor2 to settle
+xlate1 ck_n late vdd vss inv
+xlate2 late ck_late_n vdd vss inv4
+
+* precharge: off two gates after the clock rises, on six gates after it
+* falls, once phase S, phase L and the mux are off
+xpd1 ck pd1 vdd vss inv
+xpd2 pd1 pd2 vdd vss inv
+xpd3 pd2 pd3 vdd vss inv
+xpd4 pd3 pd4 vdd vss inv
+xpreg ck pd4 pre_x vdd vss nor2_wide
+xpre pre_x pre_n vdd vss inv8
+
+* dummy enable: high through the whole high phase, so the chain holds
+xdummy vss ck_late_n dummy_en vdd vss nor2
+* a quarter of wl_en's load on a quarter of its driver, so the dummy
+* wordline rises with the real one
+cdummy_en dummy_en vss 15f
+
+* chain of like stages from the dummy wordline
+xs1 dwl s1 vdd vss inv4
+xs2 s1 s2 vdd vss inv
+xs3 s2 s3 vdd vss inv
+xs4 s3 s4 vdd vss inv
+xs5 s4 s5 vdd vss inv
+xs6 s5 s6 vdd vss inv
+xs7 s6 s7 vdd vss inv
+xs8 s7 s8 vdd vss inv
+xs9 s8 s9 vdd vss inv
+xs10 s9 s10 vdd vss inv
+xs11 s10 s11 vdd vss inv
+xs12 s11 s12 vdd vss inv
+xs13 s12 s13 vdd vss inv
+
+* tap lines to the four slices and the end selector, each a stage beside
+* the chain, so a chain node carries the same load in every mode
+xtapt s1 tap_test vdd vss inv4
+xtapn s5 tap_normal vdd vss inv4
+xtapw s13 tap_write vdd vss inv4
+
+* mode: normal and test read taps, write tap
+xcn write tm c_norm vdd vss nor2
+xct write tm_n c_test vdd vss nor2
+xcni c_norm c_norm_n vdd vss inv
+xcti c_test c_test_n vdd vss inv
+xwi write write_n vdd vss inv
+
+* wordline and mux end on the tap line of phase S
+xend tap_normal tap_test tap_write c_norm c_norm_n c_test c_test_n write write_n end vdd vss tap_select
+xendb end end_n vdd vss inv4
+xendbb end_n end_b vdd vss inv4
+xwlen end_b ck_late_n wl_en vdd vss nor2_wide
+xwe wl_en write we_n vdd vss nand2
+xweb we_n we vdd vss inv4
+
+* short internal nets
+cck_late_n ck_late_n vss 0.5f
+clate late vss 0.5f
+cpd1 pd1 vss 0.5f
+cpd2 pd2 vss 0.5f
+cpd3 pd3 vss 0.5f
+cpd4 pd4 vss 0.5f
+cpre_x pre_x vss 0.5f
+cs1 s1 vss 0.5f
+cs2 s2 vss 0.5f
+cs3 s3 vss 0.5f
+cs4 s4 vss 0.5f
+cs5 s5 vss 0.5f
+cs6 s6 vss 0.5f
+cs7 s7 vss 0.5f
+cs8 s8 vss 0.5f
+cs9 s9 vss 0.5f
+cs10 s10 vss 0.5f
+cs11 s11 vss 0.5f
+cs12 s12 vss 0.5f
+cs13 s13 vss 0.5f
+cend end vss 0.5f
+cend_b end_b vss 0.5f
+* end_n runs to the four select gates
+cend_n end_n vss 8f
+ctap_write tap_write vss 0.5f
+cwe_n we_n vss 0.5f
+.ends timing_chain
