@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 HOME ?= /tmp
 
-.PHONY: all netlists macro test unit signoff pending clean
+.PHONY: all netlists macro energy crossings test unit signoff pending clean
 
 all: macro
 
@@ -28,19 +28,46 @@ benches/macro_stimulus.sp benches/energy_stimulus.sp: tools/stimulus.py
 	python3 tools/stimulus.py
 
 macro: netlists
-	signoff sim signoff/flest.toml macro --corner typ
+	python3 tools/main_run.py
+
+energy: netlists
+	signoff sim signoff/flest.toml energy --corner typ
+
+# once outside CI: the crossings of the range that no locked corner covers
+crossings: netlists
+	for bench in column write gap macro; do for crossing in fast_cold fast_hot_low; do \
+	    python3 tools/crossings.py $$bench $$crossing || exit 1; done; done
 
 unit: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/flest.toml -j $(JOBS)
+signoff: netlists layout
+	status=0; \
+	signoff run signoff/flest.toml -j $(JOBS) || status=$$?; \
+	signoff run signoff/slice.toml -j $(JOBS) || status=$$?; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: unit
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_CELLS := precharge colmux write_driver sense_amp out_latch tap_select nand2 nor2 inv
+
+.PHONY: layout
+
+layout: build/layout/sense_slice.gds build/layout/sense_slice.spice
+
+build/layout/sense_slice.gds: layout/sense_slice.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -rcfile $(MAGICRC) -dnull -noconsole $(CURDIR)/layout/sense_slice.tcl </dev/null
+
+# The layout replaces the wire loads, so LVS reads the netlist without its capacitors.
+build/layout/sense_slice.spice: spice/sense_slice.sp $(SLICE_CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/layout
+	sed '/^[cC]/d' $^ > $@
 
 clean:
 	rm -rf build

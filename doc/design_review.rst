@@ -141,13 +141,132 @@ Second review
        with their selector and the output latch from the start.
      - Listed in signoff/pending (slice_layout).
 
-Open points
------------
+Review of the first build
+-------------------------
 
-The column mux turns off 440 to 820 ps after phase S (gap bench), not at
-phase S, because its select runs through the column decoder's NOR3 and
-four-unit inverter while phase S has only its local driver. The latch
-therefore regenerates against the bitline as well as the data line, and at
-slow_cold the mux PMOS turns on late enough that the sense node lags the
-bitline by about 30% of the test split. Both feed the share at slow_cold and
-are for the issue that tunes corners.
+The whole macro as first built was read and simulated against the plan.
+Each finding changed the plan's read timing or its CPU budget. The runs named
+here are nominal ``signoff sim`` runs of the rebuilt design on the schematic
+at every corner, and the crossings run by ``tools/crossings.py``; the README
+names the CI run behind the signed figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run here
+   * - R1
+     - serious
+     - CI took about 450 CPU-minutes, 75 minutes on 8 cores, so a 2-core
+       machine could not finish inside CI's 120 minutes.
+     - The macro deck uses device bypass, a truncation tolerance of 14 and a
+       1 ns maximum step, kept after the rows' figures agreed with the deck
+       without them. The column bench keeps its tolerances, because a looser
+       one moved its sense split by up to 20%.
+     - The lever table and the CPU table in the README.
+   * - R2
+     - serious
+     - Phase S followed the dummy wordline's fall, 1.1 ns after its tap at
+       slow_cold, so the splits saturated and the test share read 74%.
+     - Phase S is two gates after a buffered tap line of a chain of like
+       stages from the dummy wordline (s1 test, s5 normal). The wordline and
+       the mux end on the same tap line, the mux through one wide nand2.
+     - The column bench at every corner and at both crossings: share 45.5 to
+       57.6% on the schematic. The fault test_tap_on_normal moves it to 100%.
+   * - R3
+     - serious
+     - Read energy was 6.40 pJ at typical, with 1.30 pJ in dummy-row cells
+       that conducted through the whole pulse and 0.84 pJ of sense current
+       while precharge was on.
+     - The dummy cells have their supply and bitlines on vss, phase S and
+       phase L drop two gates after the clock falls and precharge four gates
+       later, and the windows are shorter. An energy bench gives each block
+       its own supply.
+     - benches/energy.sp at typical: 5.20 pJ, with the dummy row at 0.26 pJ.
+       The row stays pending; the README lists the attempts.
+   * - R4
+     - serious
+     - Access was 6.06 ns at slow_cold on the schematic with no budget stage
+       by stage.
+     - The timing budget in the README, and a window of 1.2 ns in place of
+       3.3 ns at slow_cold.
+     - The macro at slow_cold, pattern 0: 3.99 ns on the schematic.
+   * - R5
+     - minor
+     - The gap slack was 28 ps at disturb_hot and 15.9 ps at fs, 1.95 V,
+       105 C.
+     - The gap is four inverters and a nand2 after phase S, with dV0 set from
+       the smallest test sense split.
+     - The gap bench: 32 ps of a 174 ps gap at disturb_hot, 67 to 68 ps at
+       both crossings.
+   * - R6
+     - minor
+     - ``make`` ran 26 minutes with no output and exited 2 because
+       read_energy missed.
+     - ``make`` prints its progress every minute, then signoff's table, and
+       fails only when a run gave no figure.
+     - ``make`` on a clean clone.
+
+Review of the new read timing
+-----------------------------
+
+The rewritten read timing (doc/timing.rst) went to one reviewer who had the
+specification and that write-up alone. The reviewer ran decks of its own,
+with its own gate sizes, at seven corners. Its findings were entered before
+the circuit was built; the circuit then changed as the fixes below say. The
+changed arrangement was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run here
+   * - T1
+     - serious
+     - Every delay that both windows share raises the share; with the
+       selector's load on the selected tap, the share ran 54 to 63% on the
+       sense node and 68 to 77% on the bitline.
+     - Each tap node drives one buffer, and the selectors hang on the
+       buffered tap lines, so a chain node carries the same load in every
+       mode. The taps were chosen on the column bench.
+     - The column bench at every corner: 45.5 to 57.6%.
+   * - T2
+     - serious
+     - The isolation pair put two PMOS in series with the sense node, and the
+       sense node lagged the bitline by 47% of the test split.
+     - The pair is gone. The mux itself turns off one gate after the end tap,
+       through a wide nand2 of the column decode and the tap.
+     - The column bench prints the bitline and sense-node splits in both
+       modes.
+   * - T3
+     - serious
+     - The gated clock's polarity did not fit all three of its uses.
+     - ck and ck_n are both drawn from the chain, and each use takes the one
+       it needs (doc/timing.rst).
+     - The macro at typical: 0 bit errors in both modes.
+   * - T4
+     - serious
+     - mux_en_n was inverted, so the mux was off in the window.
+     - The mux gate takes end_n, high from the chain's reset to the end tap.
+     - The column and macro benches.
+   * - T5
+     - minor
+     - The dummy enable's unit nor2 drove one gate while wl_en's drove 16,
+       so the dummy wordline led by up to 72 ps.
+     - dummy_en carries a quarter of wl_en's load on a quarter-size driver.
+     - Dummy wordline within 0 to 45 ps of the real one at every corner
+       (column bench).
+   * - T6
+     - minor
+     - dV0 was a guess; slow_cold was not the corner with the smallest split.
+     - dV0 is 80 mV: the smallest test sense split, 93 mV at slow_hot, less
+       three offset sigma.
+     - The gap bench at dV0 at every corner and both crossings.
