@@ -35,7 +35,7 @@ energy: netlists
 
 # once outside CI: the crossings of the range that no locked corner covers
 crossings: netlists
-	for bench in column write gap macro; do for crossing in fast_cold fast_hot_low; do \
+	for bench in column write gap race macro; do for crossing in fast_cold fast_hot_low; do \
 	    python3 tools/crossings.py $$bench $$crossing || exit 1; done; done
 
 unit: netlists

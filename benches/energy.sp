@@ -49,11 +49,12 @@ cq2 q2 vss 10f
 cq1 q1 vss 10f
 cq0 q0 vss 10f
 
-* q starts at 1, opposite to the first read
-.ic v(xcore.xslice0.xout.qi)={vdd} v(xcore.xslice0.xout.qi_n)=0
-.ic v(xcore.xslice1.xout.qi)={vdd} v(xcore.xslice1.xout.qi_n)=0
-.ic v(xcore.xslice2.xout.qi)={vdd} v(xcore.xslice2.xout.qi_n)=0
-.ic v(xcore.xslice3.xout.qi)={vdd} v(xcore.xslice3.xout.qi_n)=0
+* q starts at 1, opposite to the first read; the output latch's nodes carry
+* the names of the drawn slice's extraction
+.ic v(xcore.xslice0.xout_qi)={vdd} v(xcore.xslice0.xout_qi_n)=0
+.ic v(xcore.xslice1.xout_qi)={vdd} v(xcore.xslice1.xout_qi_n)=0
+.ic v(xcore.xslice2.xout_qi)={vdd} v(xcore.xslice2.xout_qi_n)=0
+.ic v(xcore.xslice3.xout_qi)={vdd} v(xcore.xslice3.xout_qi_n)=0
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ FLEST sense amplifier, phase S to phase L gap against the regeneration it must c
 .include ../spice/sense_slice.sp
 .include column_control.sp
 
-.param vdd=1.8 dv0=0.08
+.param vdd=1.8 dv0=0.053
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -53,12 +53,22 @@ xload q qload vdd vss inv4
 
 .ic v(xs.xout.qi)={vdd} v(xs.xout.qi_n)=0
 
+* One finger of MN1 and one MP4, outside the slice: biased from the run's
+* own node levels, their VDSAT and gm stand for those of the slice's devices,
+* which the extraction renumbers so that they cannot be probed by name.
+vrepn repn 0 {vdd}
+xrepn repn repn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+vrepp repp 0 0
+xrepp repp repp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
++ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set num_threads=1
-save xs.saen xs.sap_n xs.dl xs.dlb sel0 vdd blb0_src
-save @m.xs.xsa.xmn1a.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xs.xsa.xmn1a.msky130_fd_pr__nfet_01v8[gm] @m.xs.xsa.xmn1b.msky130_fd_pr__nfet_01v8[gm]
-save @m.xs.xsa.xmp4.msky130_fd_pr__pfet_01v8[gm]
+let vdsat_keep = 0
+let gmn_keep = 0
+let gmp_keep = 0
+save xs.saen xs.sap_n xs.dl xs.dlb xs.xsa.tail sel0 vdd blb0_src
 
 * trial read: the wordline and mux edges kick the split off dv0 by a few mV,
 * so the low source is moved by that error and the read repeated
@@ -76,22 +86,31 @@ let dv0 = tran1.dv0
 let supply = v(vdd)[0]
 let half = supply / 2
 let split = v(xs.dl) - v(xs.dlb)
-let vdsat_mn1 = @m.xs.xsa.xmn1a.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_mn1a = @m.xs.xsa.xmn1a.msky130_fd_pr__nfet_01v8[gm]
-let gm_mn1b = @m.xs.xsa.xmn1b.msky130_fd_pr__nfet_01v8[gm]
-let gm_mp4 = @m.xs.xsa.xmp4.msky130_fd_pr__pfet_01v8[gm]
 
 * phases at the sense amplifier, and the mux letting go
 meas tran phase_s when v(xs.saen)=$&half rise=1
 meas tran phase_l when v(xs.sap_n)=$&half fall=1
 meas tran mux_off when v(sel0)=$&half fall=1
 
-* sense nodes at both phases. The tail is still high when saen crosses
-* half supply, so VDSAT of MN1 is taken at its peak once the tail is down.
+* sense nodes at both phases
 meas tran split_s find split at=$&phase_s
 meas tran split_l find split at=$&phase_l
 meas tran high_l find v(xs.dl) at=$&phase_l
-meas tran vdsat max vdsat_mn1 from=$&phase_s to=$&phase_l
+meas tran tail_l find v(xs.xsa.tail) at=$&phase_l
+
+* the MN1 replica at the high node's drive over the tail at phase L, and
+* the MP4 replica at full drive
+let drive = high_l - tail_l
+alter vrepn dc = $&drive
+set readplot = $curplot
+op
+let vdsat_keep = @m.xrepn.msky130_fd_pr__nfet_01v8[vdsat]
+let gmn_keep = @m.xrepn.msky130_fd_pr__nfet_01v8[gm]
+let gmp_keep = @m.xrepp.msky130_fd_pr__pfet_01v8[gm]
+setplot $readplot
+let vdsat = vdsat_keep
+let gmn_a = gmn_keep
+let gmp = gmp_keep
 
 * NMOS-only growth, from twice to eight times the starting split, or to
 * phase L if that comes first
@@ -106,16 +125,14 @@ else
 end
 meas tran t_vdsat when split=$&vdsat rise=1 from=$&phase_s
 
-* PMOS time constant, scaled from tdN by the peak gm of each pair
-meas tran gmn_a max gm_mn1a from=$&phase_s to=$&phase_l
-meas tran gmn_b max gm_mn1b from=$&phase_s to=$&phase_l
-meas tran gmp max gm_mp4 from=$&phase_l
+* PMOS time constant, scaled from tdN by the gm of two MN1 fingers against
+* one MP4
 
 let gap_ps = 1e12 * (phase_l - phase_s)
 let mux_off_ps = 1e12 * (mux_off - phase_s)
 let split_mv = 1000 * split_s
 let tdn_ps = 1e12 * (t_top - t_double) / ln(top / double)
-let tdp_ps = tdn_ps * (gmn_a + gmn_b) / gmp
+let tdp_ps = tdn_ps * 2 * gmn_a / gmp
 let vdsat_mv = 1000 * vdsat
 let droop = supply - high_l
 let droop_mv = 1000 * droop

@@ -48,11 +48,12 @@ cq2 q2 vss 10f
 cq1 q1 vss 10f
 cq0 q0 vss 10f
 
-* q starts at 0 in every slice
-.ic v(xflest.xcore.xslice0.xout.qi)=0 v(xflest.xcore.xslice0.xout.qi_n)={vdd}
-.ic v(xflest.xcore.xslice1.xout.qi)=0 v(xflest.xcore.xslice1.xout.qi_n)={vdd}
-.ic v(xflest.xcore.xslice2.xout.qi)=0 v(xflest.xcore.xslice2.xout.qi_n)={vdd}
-.ic v(xflest.xcore.xslice3.xout.qi)=0 v(xflest.xcore.xslice3.xout.qi_n)={vdd}
+* q starts at 0 in every slice; the output latch's nodes carry the names
+* of the drawn slice's extraction
+.ic v(xflest.xcore.xslice0.xout_qi)=0 v(xflest.xcore.xslice0.xout_qi_n)={vdd}
+.ic v(xflest.xcore.xslice1.xout_qi)=0 v(xflest.xcore.xslice1.xout_qi_n)={vdd}
+.ic v(xflest.xcore.xslice2.xout_qi)=0 v(xflest.xcore.xslice2.xout_qi_n)={vdd}
+.ic v(xflest.xcore.xslice3.xout_qi)=0 v(xflest.xcore.xslice3.xout_qi_n)={vdd}
 
 .control
 set num_threads=1

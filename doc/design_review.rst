@@ -267,6 +267,73 @@ changed arrangement was not reviewed again.
    * - T6
      - minor
      - dV0 was a guess; slow_cold was not the corner with the smallest split.
-     - dV0 is 80 mV: the smallest test sense split, 93 mV at slow_hot, less
-       three offset sigma.
-     - The gap bench at dV0 at every corner and both crossings.
+     - dV0 is 78 mV: the smallest test sense split, 91 mV at the ff
+       crossing at 1.5 V and 105 C, less three offset sigma (V3 below).
+     - The gap bench at dV0 at every corner; the crossings ran at 80 mV.
+
+Review of the read timing as built
+----------------------------------
+
+A second reviewer had the specification and doc/timing.rst as built, and
+nothing else. It worked by arithmetic on that page's tables and ran two
+decks of its own with assumed sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run here
+   * - V1
+     - serious
+     - A test-mode read at a cold tester puts more split on the latch than a
+       normal read of the same process at 1.5 V and 105 C (354 mV at
+       slow_cold against 288 mV at slow_hot), so a cold screen passes parts
+       that can fail in the field.
+     - Open. The test-mode procedure runs the screen at 1.5 V and the
+       hottest temperature the tester reaches; it goes into the datasheet.
+     - Not run yet. The datasheet's screen figures (test reads failing at
+       1.5 V against normal reads failing at 1.35 V on the same samples)
+       come with the model.
+   * - V2
+     - minor
+     - On the sense nodes the share is 39 to 66% over the corners and
+       crossings, against 45.5 to 57.6% on the bitlines, where the row holds
+       it.
+     - Open. The column bench prints both splits in both modes; no row
+       holds the sense-node share.
+     - The column bench's sense_split_mv and test_sense_split_mv.
+   * - V3
+     - minor
+     - dV0 was taken from 93 mV at slow_hot, while the smallest test sense
+       split is 91 mV at the ff crossing at 1.5 V and 105 C.
+     - dV0 is now 78 mV.
+     - The gap bench in the CI run.
+   * - V4
+     - serious
+     - The chain's gap is shorter than the specification's formula at five
+       of seven corners (for example 174 ps against 347 ps at disturb_hot),
+       and the formula's PMOS term depends on the droop at the chain's own
+       phase L.
+     - Open. The row gap_slack holds the gap against the simulated
+       regeneration need, and the formula is printed beside it.
+     - The gap bench prints gap_formula_ps, nmos_term_ps and pmos_term_ps at
+       every corner.
+   * - V5
+     - minor
+     - The page explained the larger cold split by a slower chain, but the
+       reviewer's decks show inverters only 8% slower and the cell current
+       higher when cold.
+     - The explanation was withdrawn; the cause is not found yet.
+     - Not run yet: the window and the cell current per corner.
+
+The reviewer also found sound, by gate count, the order of the strobe,
+phase S, phase L, precharge and the mux at the clock's fall and rise, the mux
+turning on in the low phase, and reads and writes back to back. It could not
+show from the page whether the wordline enable clears the predecoder when
+the address changes at the latch's last moment, or whether a chip enable
+that falls at its setup limit gives a runt gated clock; both belong to the
+setup and hold bench, which is not built yet.

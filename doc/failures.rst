@@ -53,34 +53,88 @@ ngspice expanding the 2,400 kit device subcircuits before the analysis
 starts, which grows faster than the device count (7 s for the column
 bench's 700 devices) and cannot be cut from the deck.
 
-Open: test-mode share at slow_cold
-----------------------------------
+Split shares set by the first build's wordline fall
+---------------------------------------------------
 
-At slow_cold the nominal test-mode share is 73 to 74% on the bitlines,
-against 40 to 60%. Both windows are long there (2.11 ns normal, 1.22 ns test),
-so the normal split reaches 870 mV, near the ceiling that the falling cell
-current sets, while the test split is still growing. The sense node also
-lags the bitline in test mode (449 mV against 636 mV), because the mux
-select rises late through the column decoder at 1.5 V and -40 C. The row is
-pending until the windows are tuned over corners.
+In the first build phase S waited for the dummy wordline to fall through the
+row decoder, 1.1 ns after its tap at slow_cold, so both windows carried that
+delay. The share read 73 to 74% at slow_cold in the CI run of commit 39b2739
+and the splits reached 0.6 to 1.0 V, where the cell current falls off. The
+fix is the arrangement in doc/timing.rst: phase S two gates after a tap line
+of the chain, and the wordline enable inside the row driver.
 
-Open: access time at slow_cold
-------------------------------
+Isolation pair behind the mux
+-----------------------------
 
-The macro's read access is 6.06 ns at slow_cold in pattern 1, against
-6.0 ns, and 6.01 ns in pattern 0; slow_hot reads 5.33 ns and typical
-3.19 ns. The normal window of thirteen chain stages lasts 2.11 ns at
-slow_cold (column bench), far longer than the split needs, so phase S and
-the output come late. The row is pending until the windows are tuned over
-corners and the slice is extracted.
+The first rebuild put a PMOS pair, gated by phase S, between the mux and
+the sense nodes. In series with the mux PMOS it made the sense node lag the
+bitline: 286 mV against 454 mV of split at typ (column bench, nominal), and
+its gates loaded phase S. The pair was taken out, and the mux itself now
+turns off on the end tap through one wide nand2.
+
+Mux opened half a nanosecond after the wordline
+-----------------------------------------------
+
+With the mux enable taken from ``wl_en`` through an inverter, the column
+decoder's nor3 and an inv4, the mux opened 500 ps after the wordline at
+slow_cold, so the test-mode sense split was 5 mV against 338 mV on the
+bitline. The mux gate is now a nand2 of the static column decode and the
+inverted end tap, so it opens when the chain resets in the low phase and is
+open when the wordline rises.
+
+Dummy wordline out of step with the real one
+--------------------------------------------
+
+Sixteen dummy cells with their channels all inverted loaded the dummy
+wordline twice as much as a row (10 to 90% in 1.17 ns against 0.5 ns at
+slow_cold), and with eight cells the dummy enable's unit nor2, driving one
+gate, rose 216 ps before ``wl_en``, so the dummy wordline led the real one by
+300 ps and the share fell to 33%. The dummy row now has eight cells, and
+``dummy_en`` carries a quarter of ``wl_en``'s load on its quarter-size nor2.
+The two wordlines now cross 50% within 45 ps of each other at every corner.
+
+Tap nodes loaded by the selector
+--------------------------------
+
+With the end selector on raw chain nodes, the selected node also drove the
+wide nor2 of ``wl_en`` and the mux gate through the transmission gate: s4
+took 351 ps at slow_cold against 49 ps for s3, and the load followed the
+mode. Each tap node now drives one inv4 whose output is the tap line, and
+both selectors hang on the tap lines. Making one tap buffer weaker than the
+other (inv4 against inv8) moved the share by 10 to 25 points, so both are
+alike.
+
+Phase S and precharge in a race
+-------------------------------
+
+When phase S moved to a nand2 with ``ck``, it dropped three gates after
+``ck_n``, as the precharge signal did. Precharge now turns on six gates after
+``ck`` falls, through four inverters and a wide nor2, and turns off two gates
+after it rises.
+
+Wiring of the first drawn slice
+-------------------------------
+
+The first cut of the slice stacked 15 rows of one device type under metal4
+trunks that ran its whole height (11.2 by 90 um). Its extraction put 36 fF of
+wire on each sense node against the schematic's 3 fF estimate, 18 to 21 fF on
+phase S and phase L and 10 to 13 fF on the tap and gap nets; with it the
+test share read 68% at typ and the sense node lagged the bitline by 240 mV.
+The slice was redrawn with rows in facing pairs around shared channels and
+the mux, write driver, amplifier and latch next to each other (11.2 by
+64.6 um): 22.6 fF on each sense node and 5.3 fF or less on the timing nets.
+The extra sense-node load still raised the share by 6 to 8 points, so the
+normal tap moved from s5 to s7.
 
 Open: read energy
 -----------------
 
-The typical macro run reads 6.40 pJ an access against 3.0 pJ. Integrated
-over the timed reads of that run (typical, pattern 0), its supply current
-gives 3.85 pJ while clk is high and 2.55 pJ while it is low, and
-the mean current in the last 2 ns of each read is below 0.4 uA, so nothing
-idles on. The bitline splits of about 0.8 V, several times what the latch
-needs, are the first suspect, and the breakdown by block is not measured
-yet.
+The macro reads 5.05 pJ an access at typical (pattern 0, schematic), against
+3.0 pJ. The energy bench splits a read at typical as: timing chain and phase
+drivers 2.37 pJ, bitline precharge 0.84 pJ, decoders and the selected
+wordline 0.69 pJ, sense amplifiers 0.48 pJ, output latches 0.36 pJ, dummy
+row 0.26 pJ, input latches and clock 0.20 pJ. The chain's global nets
+(``pre_n``, ``wl_en``, ``ck``, the tap lines and ``end_n``, 40 to 85 fF each)
+and the four slices' phase drivers carry most of the first figure. Each
+sense node swings to ground through 45 fF of gates and mux drains in every
+read. The three attempts are listed in the README.

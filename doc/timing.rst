@@ -6,9 +6,10 @@ wordline, and everything that ends a read or a write is taken from a tap of
 that chain through a short path. The first build took phase S from the fall
 of the dummy wordline, about 1.1 ns of decoder and driver delay after its
 tap at slow_cold, and that fixed delay sat in both windows. This page
-describes the arrangement that replaced it. Figures are nominal runs on the
-schematic (``signoff sim signoff/flest.toml column --corner C --samples 0``
-and the gap and macro benches likewise) unless a figure says otherwise.
+describes the arrangement that replaced it. Figures are nominal runs with
+the drawn slice's extraction (``signoff sim signoff/flest.toml column
+--corner C --samples 0`` and the gap bench likewise, and
+``tools/crossings.py`` for the crossings) unless a figure says otherwise.
 
 Clock and wordline enable
 -------------------------
@@ -71,7 +72,7 @@ wordline stays up until the clock falls, so no latch holds phase S.
    * - Mode
      - Tap line (phase S, wordline and mux end)
    * - normal read
-     - ``tap_normal``, buffered from s5
+     - ``tap_normal``, buffered from s7
    * - test read (tm high)
      - ``tap_test``, buffered from s1
    * - write (tm ignored)
@@ -85,22 +86,24 @@ on MN3. Phase L is a nand2 of phase S delayed by four inverters and ``ck``,
 and the read strobe is a nor2 of phase L and ``ck_n`` followed by two
 inverters.
 
-The mux turns off 150 to 260 ps after phase S in normal mode, because its
-path drives the four slices' select lines, while phase S drives one tail
-gate. The latch therefore regenerates against the selected bitline for that
+The mux turns off 150 to 260 ps after phase S in normal mode on the
+schematic, because its path drives the four slices' select lines, while
+phase S drives one tail gate. The latch therefore regenerates against the selected bitline for that
 time, which the gap bench includes.
 
 Share of the split
 ------------------
 
 The test window is the fixed part alone (s1, its tap buffer, the selector
-and the phase-S gates), and the normal window adds four chain stages. With
+and the phase-S gates), and the normal window adds six chain stages. With
 unit stages and inv4 tap buffers both parts are made of lightly loaded
-CMOS gates, and the share holds within 45.5 to 57.6% on the bitlines over
+CMOS gates, and the share holds within 48.4 to 54.9% on the bitlines over
 the five corners and both crossings (ff at 1.95 V and -40 C, ff at 1.5 V and
-105 C).
+105 C). On the schematic, with its 3 fF data-line estimate, the normal tap
+was s5; the drawn slice's 22.6 fF on each sense node raised the share by 6
+to 8 points, and the tap moved to s7.
 
-.. list-table:: Column bench, nominal, schematic
+.. list-table:: Column bench, nominal, slice extracted
    :header-rows: 1
 
    * - Corner
@@ -109,98 +112,106 @@ the five corners and both crossings (ff at 1.95 V and -40 C, ff at 1.5 V and
      - Share (%)
      - Sense split, normal and test (mV)
    * - typ
-     - 382 to 428
-     - 202
-     - 47.3 to 53.0
-     - 318 to 371, 176
+     - 357 to 418
+     - 188 to 202
+     - 48.4 to 52.5
+     - 283 to 311, 127 to 137
    * - slow_cold
-     - 704 to 710
-     - 354
-     - 49.8 to 50.3
-     - 383 to 391, 245
+     - 700 to 779
+     - 356 to 398
+     - 50.8 to 51.1
+     - 320 to 354, 192 to 221
    * - slow_hot
-     - 288 to 295
-     - 135
-     - 45.5 to 46.7
-     - 239 to 241, 97
+     - 262 to 299
+     - 128 to 149
+     - 48.8 to 49.9
+     - 204 to 239, 80 to 100
    * - write_cold
-     - 509 to 511
-     - 272
-     - 53.3 to 53.5
-     - 418 to 419, 208
+     - 480 to 507
+     - 264 to 277
+     - 54.7 to 54.9
+     - 308 to 318, 167 to 172
    * - disturb_hot
-     - 353 to 359
-     - 203
-     - 56.5 to 57.6
-     - 294 to 342, 193
+     - 325 to 342
+     - 168 to 184
+     - 51.8 to 53.8
+     - 259 to 261, 117 to 130
    * - ff, 1.95 V, -40 C
-     - 542 to 551
-     - 286
-     - 51.8 to 52.7
-     - 473 to 475, 208
+     - 477 to 553
+     - 236 to 271
+     - 49.0 to 49.5
+     - 353 to 402, 146 to 188
    * - ff, 1.5 V, 105 C
-     - 250 to 281
-     - 130
-     - 46.4 to 52.0
-     - 202 to 233, 91
+     - 224 to 288
+     - 113 to 140
+     - 48.7 to 50.6
+     - 167 to 230, 66 to 93
 
-The worst corner for the split is slow_hot, at 288 mV. At the cold corners
-the split is larger, because the chain slows more with cold than the cell
-current falls.
+The smallest normal split is 224 mV, at the ff crossing at 1.5 V and 105 C,
+and among the locked corners 262 mV at slow_hot. The cold corners read
+larger splits, about 2.6 times those at 105 C on the same process, and the
+cause of the difference is not found yet.
+
+Note that a test-mode read at a cold tester puts more split on the latch
+than a normal read of the same part at 1.5 V and 105 C (356 mV of test split
+at slow_cold against 262 mV of normal split at slow_hot). The screen is
+therefore run at 1.5 V and the hottest temperature that the tester reaches.
 
 Gap
 ---
 
 The chain's gap (phase S to phase L at MP6) must exceed the regeneration
 time that the gap bench simulates at dV0 by at least 10% of the gap. dV0 is
-80 mV: the smallest test sense split, 93 mV at slow_hot, less three offset
-sigma.
+53 mV: the smallest test sense split, 66 mV at the ff crossing at 1.5 V and
+105 C, less three offset sigma of about 4.3 mV. The regeneration need is the
+time from phase S until the split reaches VDSAT of MN1, which a replica
+device outside the slice gives at the high node's drive over the tail at
+phase L, because the extraction renames the slice's own devices.
 
-.. list-table:: Gap bench, nominal, schematic
+.. list-table:: Gap bench, nominal, slice extracted
    :header-rows: 1
 
    * - Corner
      - Gap (ps)
      - Needed (ps)
      - Slack (ps)
-     - Formula (ps)
    * - typ
-     - 201
-     - 119
-     - 82
-     - 346
-   * - slow_cold
-     - 385
-     - 132
-     - 254
-     - 514
-   * - slow_hot
-     - 354
-     - 195
-     - 160
-     - 321
-   * - write_cold
-     - 310
-     - 118
-     - 192
-     - 432
-   * - disturb_hot
-     - 174
-     - 142
-     - 32
-     - 347
-   * - ff, 1.95 V, -40 C
+     - 357
+     - 212
      - 145
-     - 77
-     - 68
-     - 336
-   * - ff, 1.5 V, 105 C
-     - 227
-     - 160
-     - 67
-     - 175
+   * - slow_cold
+     - 728
+     - 245
+     - 483
+   * - slow_hot
+     - 643
+     - 368
+     - 275
+   * - write_cold
+     - 566
+     - 212
+     - 355
+   * - disturb_hot
+     - 306
+     - 254
+     - 52
+   * - ff, 1.95 V, -40 C (dV0 67 mV)
+     - 254
+     - 122
+     - 133
+   * - ff, 1.5 V, 105 C (dV0 67 mV)
+     - 400
+     - 274
+     - 126
 
-The formula's PMOS term dominates it, because the high sense node droops
-by 350 to 640 mV at phase L while the mux is still on, so the formula reads
-longer than the simulated need at every corner. The row holds the chain's
-gap against the simulated need.
+The extracted gap is about 1.8 times the schematic's, because the four
+gap inverters and phase L's nand2 carry 2 to 4 fF of wire each in the
+drawing against 0.5 fF in the schematic.
+
+The chain's gap is shorter than the specification's formula wherever the
+formula was printed (357 against 679 ps at typ, 728 against 1183 ps at
+slow_cold, 566 against 944 ps at write_cold). The formula's PMOS term takes VDD less VPR as the droop of
+the high sense node at phase L, 350 to 640 mV, which itself depends on the
+gap, so the formula is not a fixed target here. The row gap_slack holds the
+chain's gap against the simulated need, and the formula is printed beside it
+as an open point (doc/design_review.rst, V4).

@@ -44,7 +44,7 @@ xs13 s12 s13 vdd vss inv
 * tap lines to the four slices and the end selector, each a stage beside
 * the chain, so a chain node carries the same load in every mode
 xtapt s1 tap_test vdd vss inv4
-xtapn s5 tap_normal vdd vss inv4
+xtapn s7 tap_normal vdd vss inv4
 xtapw s13 tap_write vdd vss inv4
 
 * mode: normal and test read taps, write tap

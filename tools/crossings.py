@@ -21,7 +21,7 @@ CROSSINGS = {
     "fast_cold": ("ff", 1.95, -40, "low"),
     "fast_hot_low": ("ff", 1.5, 105, "low"),
 }
-BENCHES = {"column": "typ", "write": "typ", "gap": "typ", "macro": "typ_pattern_0.0"}
+BENCHES = {"column": "typ", "write": "typ", "gap": "typ", "race": "typ", "macro": "typ_pattern_0.0"}
 RESCAP = {"low": "res_low__cap_low", "high": "res_high__cap_high", "nom": "res_typical__cap_typical"}
 
 

@@ -155,25 +155,25 @@ def pwl_line(pin, points):
     return "\n".join(lines)
 
 
-def clock_points():
+def clock_points(cycle_count=CYCLES):
     points = [(0.0, "0")]
-    for index in range(CYCLES):
+    for index in range(cycle_count):
         rise = rise_time(index)
         points += [(rise, "0"), (rise + EDGE, "{vdd}"),
                    (rise + HIGH_TIME, "{vdd}"), (rise + HIGH_TIME + EDGE, "0")]
     return points
 
 
-def input_points(pin):
-    levels = pin_levels(pin)
+def input_points(pin, levels=None, cycle_count=CYCLES, end=RUN_END):
+    levels = pin_levels(pin) if levels is None else levels
     points = [(0.0, levels[0])]
-    for index in range(CYCLES):
+    for index in range(cycle_count):
         before, after = levels[index], levels[index + 1]
         if after != before:
             change = rise_time(index) - SETUP
             points += [(change, before), (change + EDGE, after)]
     if len(points) == 1:
-        points.append((RUN_END, levels[0]))
+        points.append((end, levels[0]))
     return points
 
 
@@ -214,22 +214,8 @@ def energy_pin_levels(pin):
 
 def energy_points(pin):
     if pin == "clk":
-        points = [(0.0, "0")]
-        for index in range(ENERGY_CYCLES):
-            rise = rise_time(index)
-            points += [(rise, "0"), (rise + EDGE, "{vdd}"),
-                       (rise + HIGH_TIME, "{vdd}"), (rise + HIGH_TIME + EDGE, "0")]
-        return points
-    levels = energy_pin_levels(pin)
-    points = [(0.0, levels[0])]
-    for index in range(ENERGY_CYCLES):
-        before, after = levels[index], levels[index + 1]
-        if after != before:
-            change = rise_time(index) - SETUP
-            points += [(change, before), (change + EDGE, after)]
-    if len(points) == 1:
-        points.append((ENERGY_END, levels[0]))
-    return points
+        return clock_points(ENERGY_CYCLES)
+    return input_points(pin, energy_pin_levels(pin), ENERGY_CYCLES, ENERGY_END)
 
 
 def written_state():

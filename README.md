@@ -4,56 +4,104 @@ FLEST is a 256-bit six-transistor SRAM macro for a SKY130 microcontroller:
 16 rows by 16 columns, read and written as 64 words of 4 bits through 4:1
 column muxes, at 50 MHz from 1.5 to 1.95 V and -40 to 105 C. Each bit has a
 full-complementary sense latch that fires in two phases from an inverter
-timing chain. A test-mode pin (tm) moves the wordline end and phase S to an
-early tap of that chain, so a tester reads every word with about half the
-normal bitline split, and a part that passes in test mode keeps that margin
-in normal mode.
+timing chain that starts at a dummy wordline. A test-mode pin (tm) moves
+phase S and the wordline end from the chain's normal tap (s5) to its early
+tap (s1), so a tester reads every word with about half the normal bitline
+split, and a part that passes in test mode keeps that margin in normal mode.
 
 Every device is nfet_01v8 or pfet_01v8 of sky130A. The leaf cells are xschem
-schematics in `cells/`, the levels above are SPICE in `spice/`, and the
-benches are plain ngspice decks in `benches/`.
+schematics in `cells/`, the levels above are SPICE in `spice/`, the benches
+are plain ngspice decks in `benches/`, and the sense slice is drawn by the
+Magic script `layout/sense_slice.tcl`.
 
 ```
- clk ─► input latches ─► row predecode (NAND2) ─► row decode (NOR3) ─► WL drivers ─► 16 wordlines
-  │     cen wen a d tm                                   └─► dummy NOR3 + driver ─► dummy wordline
-  │                                                                     │              │
-  └──► timing chain ◄──────────── starts from the dummy wordline ───────┘              ▼
-          │  pre_n, wl_en, mux_en, write tap, wordline end and phase S              16 x 16 array
-          │  (tm selects the early tap)                                             16 bitline pairs
-          ▼
-       phase S, phase L, read strobe ──► 4 sense slices, one a bit: 4 x (precharge, TG mux),
-                                         write driver, sense latch, output latch ──► q[3:0]
+ clk ─► input latches ─► row predecode (NAND2) ─► row select (NOR2) ─► WL drivers (NAND2 + INV) ─► 16 wordlines
+  │     cen wen a d tm                                                        ▲ wl_en
+  │                                                       dummy WL driver ─► dummy wordline (8 cells on vss)
+  │                                                              ▲ dummy_en         │
+  └──► gated clock ck, ck_n ── wl_en, dummy_en, pre_n ───────────┘                  ▼
+                     timing chain s1..s13 from the dummy wordline ── tap lines (s1 test, s5 normal, s13 write)
+                        │   end selector ─► wl_en end, mux end (column decoder NAND2), write enable
+                        ▼
+       4 sense slices, one a bit: 4 x (precharge, TG mux), write driver, tap selector, phase S, gap,
+       phase L and strobe drivers, sense latch, output latch ──► q[3:0]              16 x 16 array
 ```
+
+doc/timing.rst describes the timing, and doc/sense_slice_layout.png shows
+the drawn slice.
 
 ## Results
 
-All figures are on the schematic, because no block is drawn yet. They come
-from the whole `signoff run` of the clean-clone CI run of commit 39b2739 on
-2026-12-25 (8 cores): its table `build/signoff/flest/spec/table.md`, and for
-the typical access times its macro logs. signoff runs the mismatch rows with
-no corners of their own, such as offset_sigma, at typical.
-
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| function_typ | 0 bit errors | 0 | typ, patterns 0 and 1 |
-| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 |
-| access_time | at most 6.0 ns | 6.06 ns, pending | slow_cold, pattern 1 (slow_hot 5.33 ns, typ 3.19 ns) |
-| offset_sigma | at most 10 mV | 4.02 mV | typ, 1.5 V, 100 samples |
-| column_reads | 0 failed reads | 0 | slow_cold and slow_hot, 100 samples each |
-| column_reads_1v35 (stretch) | 0 failed reads | 0 | slow_cold and slow_hot at 1.35 V, 100 samples each |
-| split | at least 100 mV | 627 mV | slow_hot (typ 824 mV) |
-| test_split_share | 40 to 60% | 50.7 to 74.1%, pending | 74.1% at slow_cold, the other corners 50.7 to 55.6% |
-| read_energy | at most 3.0 pJ | 6.40 pJ, pending | typ, pattern 0 |
-| address_pass | 0 bit errors | 0 | typ, pattern 2 |
-| test_mode_pass | 0 bit errors | 0 | typ, patterns 0 and 1, tm 1 (access 2.74 ns) |
-| write_margin | at least 0 ps | 398 ps | disturb_hot, both modes (slow_cold 1419 ps) |
-| write_mismatch | at least 0 ps | 1014 ps | write_cold, least of 100 samples |
-| disturb_mismatch | 0 flipped cells | 0 | disturb_hot, 100 samples |
-| gap_slack | at least 0 ps | 28 ps | disturb_hot (slow_cold 279 ps) |
+RESULTS_TABLE
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending`, which `make test` prints. The model, the March C-
-controller and the slice layout are not built yet.
+controller, setup and hold, and the planted layout, model and logic faults
+are not built yet.
+
+## Read timing budget
+
+Stage by stage from clk to q in a normal read, at the slow corners on the
+schematic. The simulated figures are the nominal column bench
+(`signoff sim signoff/flest.toml column --corner C --samples 0`), whose clock
+comes from a bench driver without the macro's clock buffers and input
+latches. The macro's own clk-to-q is in the results table.
+
+| Stage | Budget (ns) | slow_cold (ns) | slow_hot (ns) |
+|---|---|---|---|
+| clk to ck_n (nand2) | 0.25 | 0.20 | 0.25 |
+| ck_n to ck_late_n (2 inverters) | 0.40 | 0.36 | 0.31 |
+| ck_late_n to wl_en (wide nor2, 16 rows) | 0.35 | 0.34 | 0.24 |
+| wl_en to wordline 50% (nand2, inverter) | 0.50 | 0.48 | 0.38 |
+| window, wordline to phase S | 1.20 | 1.17 | 0.99 |
+| gap, phase S to phase L | 0.45 | 0.42 | 0.39 |
+| phase L to strobe (nor2, 2 inverters) | 0.35 | 0.31 | 0.29 |
+| strobe to q (output latch) | 0.30 | 0.30 | 0.27 |
+| total, column bench | 3.80 | 3.58 | 3.11 |
+| macro clk to q, with clock buffers and latches, against 5.0 ns | 4.50 | MACRO_SC | MACRO_SH |
+
+The window splits as the dummy wordline (0.02 ns behind the wordline at
+slow_cold), s1 (0.16), s1 to s5 (0.38), the tap buffer (0.22), the selector
+(0.12) and the phase-S gates (0.29).
+
+## Read energy
+
+The energy bench (`make energy`, benches/energy.sp) gives each block its own
+supply and reads four words that toggle q, then writes one and idles one
+cycle, at typical (1.8 V, 27 C, schematic). A read is the mean of the last
+three reads, each from its clock rise to the next.
+
+| Block | Budget (pJ) | Energy bench (pJ) |
+|---|---|---|
+| timing chain and phase drivers (with pre_n, wl_en and the tap lines) | 1.00 | 2.37 |
+| bitline precharge | 0.40 | 0.84 |
+| decoders, wordline drivers and the selected wordline | 0.45 | 0.69 |
+| sense amplifiers and write drivers | 0.30 | 0.48 |
+| output latches and q | 0.30 | 0.36 |
+| dummy row | 0.25 | 0.26 |
+| input latches and clock | 0.20 | 0.20 |
+| array cells | 0.00 | 0.00 |
+| total, against 3.0 pJ | 2.90 | 5.20 |
+
+A write cycle takes 4.15 pJ and a clocked idle cycle 0.12 pJ. The macro's
+own read_energy at typical is in the results table. The row read_energy
+stays in signoff/pending after three recorded attempts, each measured with
+the energy bench at typical:
+
+| Attempt | Change | Read energy (pJ) |
+|---|---|---|
+| first build (macro, CI run of commit 39b2739) | | 6.40 |
+| 1 | taps off the dummy-wordline chain, dummy cells on vss, phase S and phase L off before precharge, wl_en in the row driver | 5.58 |
+| 2 | unit inverters in the chain, lighter selectors and mux, no clock on the mux gate | 5.20 |
+| 3 | wl_en straight from the end selector, ending the wordline two gates sooner (not kept: the share reached 60.9% at disturb_hot) | 5.15 |
+
+## Crossings
+
+Run once outside CI with `make crossings` (tools/crossings.py), which takes
+each bench's deck from `signoff sim` at typ and swaps its process, supply and
+temperature. Schematic, nominal.
+
+CROSSINGS_TABLE
 
 ## Ports
 
@@ -77,35 +125,24 @@ Two commands set everything up:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells and runs the whole macro at typical (both patterns, the address pass and test mode), printing bit_errors, access_ns, read_energy_pj and quiet_reads |
-| `make test` | builds everything from source, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and prints `signoff/pending` |
+| `make` | netlists the cells and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not |
+| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending` |
 
+`make energy` and `make crossings` run the energy bench and the crossings.
 `.ci/run` installs what it uses and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-ngspice 45, xschem, GNU make and Python 3 with pytest, and the sky130A kit
-under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
+ngspice 45, xschem, Magic, GNU make and Python 3 with pytest, and the sky130A
+kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the
 verdict is SIGNOFF OPEN.
 
 ## Run time
 
-A whole-macro run (one pattern, 128 cycles, 2.6 us) takes about 15.5 minutes
-on one thread. The typical run of pattern 0 took 930 s of CPU and 936 s of
-wall time while designing, and 1046 s of wall time in the clean-clone CI run
-of commit 39b2739 beside seven others. About 165 s of each run is ngspice
-expanding the kit's device subcircuits before the analysis starts. Each macro
-run holds about 2.5 GB, so `make test` runs as many jobs as there are cores or
-3 GB blocks of free memory, whichever is fewer.
-
-The whole CI run (`.ci/run` on a clean clone of commit 39b2739) took 4532 s
-(76 minutes) of `make test` on 8 cores, of which 4458 s were the spec benches
-and 64 s the planted faults; the clean-clone run of commit bcf0cbf, with one
-fault fewer, took 3802 s. The bcf0cbf run spent about 450 CPU-minutes, 200 of
-them in the 13 macro runs, so a 2-core machine needs about four hours. That is
-over the 30 minutes that CI aims at, and over the plan's 80 minutes for 2 cores.
+RUN_TIME
 
 ## Documents
 
+- `doc/timing.rst`: the read and write timing, with its figures per corner
 - `doc/design_review.rst`: the review findings and the run that answers each
 - `doc/failures.rst`: design failures met on the way, with cause and fix
