@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 HOME ?= /tmp
 
-.PHONY: all netlists macro energy crossings test unit signoff pending clean
+.PHONY: all netlists macro energy crossings picture test unit signoff pending clean
 
 all: macro
 
@@ -32,6 +32,10 @@ macro: netlists
 
 energy: netlists
 	signoff sim signoff/flest.toml energy --corner typ
+
+# the layout's picture in doc/
+picture: layout
+	klayout -zz -r layout/snapshot.py
 
 # once outside CI: the crossings of the range that no locked corner covers
 crossings: netlists

@@ -173,10 +173,11 @@ names the CI run behind the signed figures.
      - Phase S followed the dummy wordline's fall, 1.1 ns after its tap at
        slow_cold, so the splits saturated and the test share read 74%.
      - Phase S is two gates after a buffered tap line of a chain of like
-       stages from the dummy wordline (s1 test, s5 normal). The wordline and
+       stages from the dummy wordline (s1 test, s7 normal). The wordline and
        the mux end on the same tap line, the mux through one wide nand2.
-     - The column bench at every corner and at both crossings: share 45.5 to
-       57.6% on the schematic. The fault test_tap_on_normal moves it to 100%.
+     - The column bench at every corner and at both crossings, slice
+       extracted: share 48.4 to 54.9%, normal split 262 mV at slow_hot. The
+       fault test_tap_on_normal moves the share to 100% (schematic check).
    * - R3
      - serious
      - Read energy was 6.40 pJ at typical, with 1.30 pJ in dummy-row cells
@@ -186,23 +187,25 @@ names the CI run behind the signed figures.
        phase L drop two gates after the clock falls and precharge four gates
        later, and the windows are shorter. An energy bench gives each block
        its own supply.
-     - benches/energy.sp at typical: 5.20 pJ, with the dummy row at 0.26 pJ.
-       The row stays pending; the README lists the attempts.
+     - benches/energy.sp at typical: 5.20 pJ on the schematic and 6.78 pJ
+       with the slice extracted, the dummy row at 0.26 pJ. The row stays
+       pending; the README lists the attempts.
    * - R4
      - serious
      - Access was 6.06 ns at slow_cold on the schematic with no budget stage
        by stage.
      - The timing budget in the README, and a window of 1.2 ns in place of
        3.3 ns at slow_cold.
-     - The macro at slow_cold, pattern 0: 3.99 ns on the schematic.
+     - The macro at slow_cold, pattern 0: 4.04 ns on the schematic and
+       5.65 ns with the slice extracted (README, Read timing budget).
    * - R5
      - minor
      - The gap slack was 28 ps at disturb_hot and 15.9 ps at fs, 1.95 V,
        105 C.
      - The gap is four inverters and a nand2 after phase S, with dV0 set from
        the smallest test sense split.
-     - The gap bench: 32 ps of a 174 ps gap at disturb_hot, 67 to 68 ps at
-       both crossings.
+     - The gap bench with the slice extracted: 52 ps of a 306 ps gap at
+       disturb_hot, 126 to 133 ps at both crossings.
    * - R6
      - minor
      - ``make`` ran 26 minutes with no output and exited 2 because
@@ -237,7 +240,7 @@ changed arrangement was not reviewed again.
      - Each tap node drives one buffer, and the selectors hang on the
        buffered tap lines, so a chain node carries the same load in every
        mode. The taps were chosen on the column bench.
-     - The column bench at every corner: 45.5 to 57.6%.
+     - The column bench at every corner, slice extracted: 48.4 to 54.9%.
    * - T2
      - serious
      - The isolation pair put two PMOS in series with the sense node, and the
@@ -267,9 +270,10 @@ changed arrangement was not reviewed again.
    * - T6
      - minor
      - dV0 was a guess; slow_cold was not the corner with the smallest split.
-     - dV0 is 78 mV: the smallest test sense split, 91 mV at the ff
-       crossing at 1.5 V and 105 C, less three offset sigma (V3 below).
-     - The gap bench at dV0 at every corner; the crossings ran at 80 mV.
+     - dV0 is 53 mV: the smallest test sense split with the slice
+       extracted, 66 mV at the ff crossing at 1.5 V and 105 C, less three
+       offset sigma (V3 below).
+     - The gap bench at dV0 at every corner; the crossings ran at 67 mV.
 
 Review of the read timing as built
 ----------------------------------
@@ -290,9 +294,9 @@ decks of its own with assumed sizes.
    * - V1
      - serious
      - A test-mode read at a cold tester puts more split on the latch than a
-       normal read of the same process at 1.5 V and 105 C (354 mV at
-       slow_cold against 288 mV at slow_hot), so a cold screen passes parts
-       that can fail in the field.
+       normal read of the same process at 1.5 V and 105 C (356 mV at
+       slow_cold against 262 mV at slow_hot, slice extracted), so a cold
+       screen passes parts that can fail in the field.
      - Open. The test-mode procedure runs the screen at 1.5 V and the
        hottest temperature the tester reaches; it goes into the datasheet.
      - Not run yet. The datasheet's screen figures (test reads failing at
@@ -301,8 +305,8 @@ decks of its own with assumed sizes.
    * - V2
      - minor
      - On the sense nodes the share is 39 to 66% over the corners and
-       crossings, against 45.5 to 57.6% on the bitlines, where the row holds
-       it.
+       crossings on the schematic, against 45.5 to 57.6% on the bitlines,
+       where the row holds it.
      - Open. The column bench prints both splits in both modes; no row
        holds the sense-node share.
      - The column bench's sense_split_mv and test_sense_split_mv.
@@ -310,7 +314,8 @@ decks of its own with assumed sizes.
      - minor
      - dV0 was taken from 93 mV at slow_hot, while the smallest test sense
        split is 91 mV at the ff crossing at 1.5 V and 105 C.
-     - dV0 is now 78 mV.
+     - dV0 is now 53 mV, from the smallest test sense split with the slice
+       extracted, 66 mV at the ff crossing at 1.5 V and 105 C.
      - The gap bench in the CI run.
    * - V4
      - serious

@@ -2,9 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building FLEST, with its cause and the fix
-that went in. All figures are on the schematic. Those of the open entries
-come from the clean-clone CI run of commit 53479eb; the others come from
-``signoff sim`` runs while designing, as each entry says.
+that went in. Figures come from ``signoff sim`` runs while designing, on the
+schematic unless an entry says that the slice was extracted.
 
 Bitlines fully discharged before phase S
 ----------------------------------------
@@ -129,12 +128,16 @@ normal tap moved from s5 to s7.
 Open: read energy
 -----------------
 
-The macro reads 5.05 pJ an access at typical (pattern 0, schematic), against
-3.0 pJ. The energy bench splits a read at typical as: timing chain and phase
+The macro reads 6.62 pJ an access at typical with the slice extracted
+(pattern 0), and read 5.05 pJ on the schematic before the slice was drawn,
+against 3.0 pJ. On the schematic the energy bench splits a read at typical
+as: timing chain and phase
 drivers 2.37 pJ, bitline precharge 0.84 pJ, decoders and the selected
 wordline 0.69 pJ, sense amplifiers 0.48 pJ, output latches 0.36 pJ, dummy
 row 0.26 pJ, input latches and clock 0.20 pJ. The chain's global nets
 (``pre_n``, ``wl_en``, ``ck``, the tap lines and ``end_n``, 40 to 85 fF each)
 and the four slices' phase drivers carry most of the first figure. Each
 sense node swings to ground through 45 fF of gates and mux drains in every
-read. The three attempts are listed in the README.
+read. The drawn slice adds its wiring to the phase drivers, the sense nodes
+and the output latch (6.78 pJ in the energy bench). The three attempts are
+listed in the README.

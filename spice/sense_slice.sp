@@ -17,7 +17,10 @@ xmux1 bl1 blb1 dl dlb sel1 sel_n1 vdd vss colmux
 xmux2 bl2 blb2 dl dlb sel2 sel_n2 vdd vss colmux
 xmux3 bl3 blb3 dl dlb sel3 sel_n3 vdd vss colmux
 
-* data lines, 16 um each
+* Each sense node carries the input pair's gates (17 fF, set by the offset
+* row), MP4 and MP5 (1/0.5, halved from 2/0.5 within that row), the four mux
+* drains, the write driver, the output latch and the precharge devices. The
+* drawing adds 22.6 fF of wire against the 3 fF estimated here.
 cdl dl vss 3f
 cdlb dlb vss 3f
 

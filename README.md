@@ -5,7 +5,7 @@ FLEST is a 256-bit six-transistor SRAM macro for a SKY130 microcontroller:
 column muxes, at 50 MHz from 1.5 to 1.95 V and -40 to 105 C. Each bit has a
 full-complementary sense latch that fires in two phases from an inverter
 timing chain that starts at a dummy wordline. A test-mode pin (tm) moves
-phase S and the wordline end from the chain's normal tap (s5) to its early
+phase S and the wordline end from the chain's normal tap (s7) to its early
 tap (s1), so a tester reads every word with about half the normal bitline
 split, and a part that passes in test mode keeps that margin in normal mode.
 
@@ -20,7 +20,7 @@ Magic script `layout/sense_slice.tcl`.
   │                                                       dummy WL driver ─► dummy wordline (8 cells on vss)
   │                                                              ▲ dummy_en         │
   └──► gated clock ck, ck_n ── wl_en, dummy_en, pre_n ───────────┘                  ▼
-                     timing chain s1..s13 from the dummy wordline ── tap lines (s1 test, s5 normal, s13 write)
+                     timing chain s1..s13 from the dummy wordline ── tap lines (s1 test, s7 normal, s13 write)
                         │   end selector ─► wl_en end, mux end (column decoder NAND2), write enable
                         ▼
        4 sense slices, one a bit: 4 x (precharge, TG mux), write driver, tap selector, phase S, gap,
@@ -41,50 +41,56 @@ are not built yet.
 
 ## Read timing budget
 
-Stage by stage from clk to q in a normal read, at the slow corners on the
-schematic. The simulated figures are the nominal column bench
+Stage by stage from clk to q in a normal read, at the slow corners with the
+drawn slice extracted. The simulated figures are the nominal column bench
 (`signoff sim signoff/flest.toml column --corner C --samples 0`), whose clock
 comes from a bench driver without the macro's clock buffers and input
-latches. The macro's own clk-to-q is in the results table.
+latches. The macro's own clk-to-q is in the last line.
 
 | Stage | Budget (ns) | slow_cold (ns) | slow_hot (ns) |
 |---|---|---|---|
-| clk to ck_n (nand2) | 0.25 | 0.20 | 0.25 |
-| ck_n to ck_late_n (2 inverters) | 0.40 | 0.36 | 0.31 |
-| ck_late_n to wl_en (wide nor2, 16 rows) | 0.35 | 0.34 | 0.24 |
-| wl_en to wordline 50% (nand2, inverter) | 0.50 | 0.48 | 0.38 |
-| window, wordline to phase S | 1.20 | 1.17 | 0.99 |
-| gap, phase S to phase L | 0.45 | 0.42 | 0.39 |
-| phase L to strobe (nor2, 2 inverters) | 0.35 | 0.31 | 0.29 |
-| strobe to q (output latch) | 0.30 | 0.30 | 0.27 |
-| total, column bench | 3.80 | 3.58 | 3.11 |
+| clk to ck_n (nand2) | 0.25 | 0.21 | 0.26 |
+| ck_n to ck_late_n (2 inverters) | 0.40 | 0.36 | 0.32 |
+| ck_late_n to wl_en (wide nor2, 16 rows) | 0.35 | 0.33 | 0.23 |
+| wl_en to wordline 50% (nand2, inverter) | 0.50 | 0.48 | 0.37 |
+| window, wordline to phase S | 1.40 | 1.56 | 1.31 |
+| gap, phase S to phase L | 0.50 | 0.73 | 0.66 |
+| phase L to strobe (nor2, 2 inverters) | 0.35 | 0.58 | 0.47 |
+| strobe to q (output latch) | 0.30 | 0.54 | 0.47 |
+| total, column bench | 4.05 | 4.79 | 4.09 |
 | macro clk to q, with clock buffers and latches, against 5.0 ns | 4.50 | MACRO_SC | MACRO_SH |
 
-The window splits as the dummy wordline (0.02 ns behind the wordline at
-slow_cold), s1 (0.16), s1 to s5 (0.38), the tap buffer (0.22), the selector
-(0.12) and the phase-S gates (0.29).
+The window splits as the dummy wordline (0.01 ns behind the wordline at
+slow_cold), s1 (0.15), s1 to s7 (0.56), the tap buffer (0.23), the selector
+(0.15) and the phase-S gates (0.46). The slice's own stages, from the
+phase-S gates to q, run 1.5 to 1.8 times slower on the extraction than on
+the schematic, and put the macro at slow_cold over the 5.0 ns aim, though
+under the specification's 6 ns.
 
 ## Read energy
 
 The energy bench (`make energy`, benches/energy.sp) gives each block its own
 supply and reads four words that toggle q, then writes one and idles one
-cycle, at typical (1.8 V, 27 C, schematic). A read is the mean of the last
-three reads, each from its clock rise to the next.
+cycle, at typical (1.8 V, 27 C). A read is the mean of the last three reads,
+each from its clock rise to the next. The schematic column is the design
+before the slice was drawn (normal tap s5); the extracted one is the design
+as it stands.
 
-| Block | Budget (pJ) | Energy bench (pJ) |
-|---|---|---|
-| timing chain and phase drivers (with pre_n, wl_en and the tap lines) | 1.00 | 2.37 |
-| bitline precharge | 0.40 | 0.84 |
-| decoders, wordline drivers and the selected wordline | 0.45 | 0.69 |
-| sense amplifiers and write drivers | 0.30 | 0.48 |
-| output latches and q | 0.30 | 0.36 |
-| dummy row | 0.25 | 0.26 |
-| input latches and clock | 0.20 | 0.20 |
-| array cells | 0.00 | 0.00 |
-| total, against 3.0 pJ | 2.90 | 5.20 |
+| Block | Budget (pJ) | Schematic (pJ) | Slice extracted (pJ) |
+|---|---|---|---|
+| timing chain and phase drivers (with pre_n, wl_en and the tap lines) | 1.00 | 2.37 | 3.25 |
+| bitline precharge | 0.40 | 0.84 | 0.86 |
+| decoders, wordline drivers and the selected wordline | 0.45 | 0.69 | 0.73 |
+| sense amplifiers and write drivers | 0.30 | 0.48 | 0.78 |
+| output latches and q | 0.30 | 0.36 | 0.71 |
+| dummy row | 0.25 | 0.26 | 0.26 |
+| input latches and clock | 0.20 | 0.20 | 0.20 |
+| array cells | 0.00 | 0.00 | 0.00 |
+| total, against 3.0 pJ | 2.90 | 5.20 | 6.78 |
 
-A write cycle takes 4.15 pJ and a clocked idle cycle 0.12 pJ. The macro's
-own read_energy at typical is in the results table. The row read_energy
+With the slice extracted, a write cycle takes 5.06 pJ and a clocked idle
+cycle 0.12 pJ. The macro's own read_energy at typical is in the results
+table. The row read_energy
 stays in signoff/pending after three recorded attempts, each measured with
 the energy bench at typical:
 
@@ -99,9 +105,21 @@ the energy bench at typical:
 
 Run once outside CI with `make crossings` (tools/crossings.py), which takes
 each bench's deck from `signoff sim` at typ and swaps its process, supply and
-temperature. Schematic, nominal.
+temperature, R and C low. Nominal, slice extracted, on commit 84bb66d except
+the gap bench, which ran at a dV0 of 67 mV before dV0 moved to 53 mV.
 
-CROSSINGS_TABLE
+| Bench | Figure | ff, 1.95 V, -40 C | ff, 1.5 V, 105 C |
+|---|---|---|---|
+| column | normal split, bitline (mV) | 477 to 553 | 224 to 288 |
+| column | test share (%) | 49.0 to 49.5 | 48.7 to 50.6 |
+| column | failed reads, normal and test | 0, 0 | 0, 0 |
+| write | least write margin (ps) | 422 | 452 |
+| gap | gap, needed, slack (ps) | 254, 122, 133 | 400, 274, 126 |
+| race | old row's peak (% of vdd) | 0.0 | 0.0 |
+| macro, pattern 0 | bit errors | MACRO_FC_ERR | MACRO_FH_ERR |
+| macro, pattern 0 | access (ns) | MACRO_FC_ACC | MACRO_FH_ACC |
+
+No block failed at the crossings, so no crossing became a row.
 
 ## Ports
 
