@@ -163,11 +163,12 @@ names the CI run behind the signed figures.
      - serious
      - CI took about 450 CPU-minutes, 75 minutes on 8 cores, so a 2-core
        machine could not finish inside CI's 120 minutes.
-     - The macro deck uses device bypass, a truncation tolerance of 14 and a
-       1 ns maximum step, kept after the rows' figures agreed with the deck
-       without them. The column bench keeps its tolerances, because a looser
-       one moved its sense split by up to 20%.
-     - The lever table and the CPU table in the README.
+     - Every run uses ngspice's device bypass, kept after every bench's
+       figures agreed within 1% with and without it at typ and slow_cold. A
+       1 ns maximum step and a truncation tolerance of 14 moved the macro's
+       slow_cold access by 1.7% and were not kept.
+     - The lever table and the CPU table in the README. CI still spends
+       more than 250 CPU-minutes (README, Run time).
    * - R2
      - serious
      - Phase S followed the dummy wordline's fall, 1.1 ns after its tap at

@@ -157,7 +157,53 @@ verdict is SIGNOFF OPEN.
 
 ## Run time
 
-RUN_TIME
+Every simulation runs on one thread. A whole-macro run (one pattern, 128
+cycles, 2.6 us) with the slice extracted took 864 CPU-seconds at slow_cold
+and TYP_BONLY at typ, side by side with other runs. Each macro run holds about
+2.5 GB, so `make test` runs as many jobs as there are cores or 3 GB blocks of
+free memory, whichever is fewer.
+
+| Bench | CPU a run (s) | Runs in CI | CPU-minutes |
+|---|---|---|---|
+| macro (13 row runs, 1 for the decoder fault, 2 for the layout fault) | 860 | 16 | 229 |
+| column (5 corners, 400 mismatch samples, 5 for the tap fault) | 15 | 410 | 101 |
+| write (5 corners, 100 samples) | 15 | 105 | 26 |
+| disturb (100 samples) | 17 | 100 | 28 |
+| offset (100 samples here, 100 in the slice's configuration) | 5 | 200 | 16 |
+| gap (5 corners, 5 for the phase-L fault) | 10 | 10 | 2 |
+| race (5 corners) | 55 | 5 | 5 |
+| total | | 846 | 407 |
+
+The CPU a run is one typical run of each bench timed while designing (the
+macro's at slow_cold), the runs are those that the rows, samples and faults
+ask for, and the total is their product. The clean-clone CI run of commit
+CI_COMMIT took CI_SECONDS s of `make test` on 8 cores. CI therefore stays far
+over the 250 CPU-minutes that a 2-core machine can spend within CI's 120
+minutes: the 16 macro runs alone take 229, and drawing the slice made each
+macro run slower, because its extraction adds several hundred capacitors.
+This is not met.
+
+Device bypass is the one simulator lever kept ([spice] options in
+signoff/flest.toml). Each bench ran with and without it at typ and slow_cold,
+and every figure agreed within 1%, except the offset bench's nominal offset,
+a few tenths of a millivolt, which moved by 0.1 mV against a search step of
+0.25 mV. A 1 ns maximum step and a truncation tolerance of 14 were tried on
+the macro and not kept.
+
+| Run | Without levers | Bypass | Bypass and 1 ns step | Bypass, 1 ns step, trtol 14 |
+|---|---|---|---|---|
+| macro typ, access (ns) | 2.7373 | TYP_BONLY_ACC | 2.7370 | |
+| macro typ, read energy (pJ) | 6.6250 | TYP_BONLY_EN | 6.6243 | |
+| macro typ, CPU (s) | 1105 | TYP_BONLY | 712 | |
+| macro slow_cold, access (ns) | 5.5563 | 5.5394 | 5.6487 | |
+| macro slow_cold, read energy (pJ) | 4.6144 | 4.6151 | 4.6091 | |
+| macro slow_cold, CPU (s) | 1088 | 864 | 765 | |
+| macro slow_cold on the schematic, access (ns) | 4.0557 | | 4.0397 | 3.9913 |
+
+Bit errors were 0 in every macro run. The short benches with and without
+bypass, on the schematic at typ and slow_cold, differed by at most 0.6% in
+the column's splits and shares, 0.9% in the gap's formula terms and 0.04% in
+the disturb peaks, and took 0 to 20% less CPU.
 
 ## Documents
 
