@@ -163,12 +163,12 @@ names the CI run behind the signed figures.
      - serious
      - CI took about 450 CPU-minutes, 75 minutes on 8 cores, so a 2-core
        machine could not finish inside CI's 120 minutes.
-     - Every run uses ngspice's device bypass, kept after every bench's
-       figures agreed within 1% with and without it at typ and slow_cold. A
-       1 ns maximum step and a truncation tolerance of 14 moved the macro's
-       slow_cold access by 1.7% and were not kept.
-     - The lever table and the CPU table in the README. CI still spends
-       more than 250 CPU-minutes (README, Run time).
+     - Not fixed. Device bypass, a 1 ns maximum step and a truncation
+       tolerance of 14 were each run with and without at typ and slow_cold;
+       the step moved the macro's slow_cold access by 1.7% and bypass the
+       column's typical split by 4 to 7%, so none is kept.
+     - The lever table and the CPU table in the README: CI takes about
+       510 CPU-minutes, over the 250 that a 2-core machine allows.
    * - R2
      - serious
      - Phase S followed the dummy wordline's fall, 1.1 ns after its tap at
@@ -177,7 +177,7 @@ names the CI run behind the signed figures.
        stages from the dummy wordline (s1 test, s7 normal). The wordline and
        the mux end on the same tap line, the mux through one wide nand2.
      - The column bench at every corner and at both crossings, slice
-       extracted: share 48.4 to 54.9%, normal split 262 mV at slow_hot. The
+       extracted: share 48.8 to 54.8%, normal split 262 mV at slow_hot. The
        fault test_tap_on_normal moves the share to 100% (schematic check).
    * - R3
      - serious
@@ -241,7 +241,7 @@ changed arrangement was not reviewed again.
      - Each tap node drives one buffer, and the selectors hang on the
        buffered tap lines, so a chain node carries the same load in every
        mode. The taps were chosen on the column bench.
-     - The column bench at every corner, slice extracted: 48.4 to 54.9%.
+     - The column bench at every corner, slice extracted: 48.8 to 54.8%.
    * - T2
      - serious
      - The isolation pair put two PMOS in series with the sense node, and the
@@ -271,10 +271,10 @@ changed arrangement was not reviewed again.
    * - T6
      - minor
      - dV0 was a guess; slow_cold was not the corner with the smallest split.
-     - dV0 is 53 mV: the smallest test sense split with the slice
-       extracted, 66 mV at the ff crossing at 1.5 V and 105 C, less three
+     - dV0 is 53 mV, under the smallest test sense split with the slice
+       extracted (70 mV at the ff crossing at 1.5 V and 105 C) less three
        offset sigma (V3 below).
-     - The gap bench at dV0 at every corner; the crossings ran at 67 mV.
+     - The gap bench at dV0 at every corner and at both crossings.
 
 Review of the read timing as built
 ----------------------------------
@@ -315,8 +315,9 @@ decks of its own with assumed sizes.
      - minor
      - dV0 was taken from 93 mV at slow_hot, while the smallest test sense
        split is 91 mV at the ff crossing at 1.5 V and 105 C.
-     - dV0 is now 53 mV, from the smallest test sense split with the slice
-       extracted, 66 mV at the ff crossing at 1.5 V and 105 C.
+     - dV0 is now 53 mV, under the smallest test sense split with the
+       slice extracted (70 mV at the ff crossing at 1.5 V and 105 C) less
+       three offset sigma.
      - The gap bench in the CI run.
    * - V4
      - serious

@@ -86,9 +86,9 @@ on MN3. Phase L is a nand2 of phase S delayed by four inverters and ``ck``,
 and the read strobe is a nor2 of phase L and ``ck_n`` followed by two
 inverters.
 
-The mux turns off 150 to 260 ps after phase S in normal mode on the
-schematic, because its path drives the four slices' select lines, while
-phase S drives one tail gate. The latch therefore regenerates against the selected bitline for that
+The mux turns off about 110 ps after phase S at the slow corners with the
+slice extracted (150 to 260 ps on the schematic), because its path drives
+the four slices' select lines, while phase S drives one tail gate. The latch therefore regenerates against the selected bitline for that
 time, which the gap bench includes.
 
 Share of the split
@@ -97,7 +97,7 @@ Share of the split
 The test window is the fixed part alone (s1, its tap buffer, the selector
 and the phase-S gates), and the normal window adds six chain stages. With
 unit stages and inv4 tap buffers both parts are made of lightly loaded
-CMOS gates, and the share holds within 48.4 to 54.9% on the bitlines over
+CMOS gates, and the share holds within 48.8 to 54.8% on the bitlines over
 the five corners and both crossings (ff at 1.95 V and -40 C, ff at 1.5 V and
 105 C). On the schematic, with its 3 fF data-line estimate, the normal tap
 was s5; the drawn slice's 22.6 fF on each sense node raised the share by 6
@@ -112,14 +112,14 @@ to 8 points, and the tap moved to s7.
      - Share (%)
      - Sense split, normal and test (mV)
    * - typ
-     - 357 to 418
-     - 188 to 202
-     - 48.4 to 52.5
-     - 283 to 311, 127 to 137
+     - 333 to 434
+     - 176 to 214
+     - 49.3 to 53.0
+     - 255 to 326, 111 to 153
    * - slow_cold
-     - 700 to 779
+     - 700 to 778
      - 356 to 398
-     - 50.8 to 51.1
+     - 50.9 to 51.1
      - 320 to 354, 192 to 221
    * - slow_hot
      - 262 to 299
@@ -127,27 +127,27 @@ to 8 points, and the tap moved to s7.
      - 48.8 to 49.9
      - 204 to 239, 80 to 100
    * - write_cold
-     - 480 to 507
-     - 264 to 277
-     - 54.7 to 54.9
+     - 483 to 507
+     - 265 to 278
+     - 54.7 to 54.8
      - 308 to 318, 167 to 172
    * - disturb_hot
-     - 325 to 342
-     - 168 to 184
-     - 51.8 to 53.8
-     - 259 to 261, 117 to 130
+     - 314 to 353
+     - 163 to 189
+     - 52.0 to 53.4
+     - 246 to 274, 109 to 136
    * - ff, 1.95 V, -40 C
      - 477 to 553
-     - 236 to 271
-     - 49.0 to 49.5
-     - 353 to 402, 146 to 188
+     - 235 to 271
+     - 49.0 to 49.4
+     - 352 to 402, 145 to 188
    * - ff, 1.5 V, 105 C
-     - 224 to 288
-     - 113 to 140
-     - 48.7 to 50.6
-     - 167 to 230, 66 to 93
+     - 231 to 277
+     - 117 to 136
+     - 49.1 to 50.5
+     - 175 to 219, 70 to 88
 
-The smallest normal split is 224 mV, at the ff crossing at 1.5 V and 105 C,
+The smallest normal split is 231 mV, at the ff crossing at 1.5 V and 105 C,
 and among the locked corners 262 mV at slow_hot. The cold corners read
 larger splits, about 2.6 times those at 105 C on the same process, and the
 cause of the difference is not found yet.
@@ -162,8 +162,9 @@ Gap
 
 The chain's gap (phase S to phase L at MP6) must exceed the regeneration
 time that the gap bench simulates at dV0 by at least 10% of the gap. dV0 is
-53 mV: the smallest test sense split, 66 mV at the ff crossing at 1.5 V and
-105 C, less three offset sigma of about 4.3 mV. The regeneration need is the
+53 mV, below the 57 mV that the smallest test sense split gives (70 mV at
+the ff crossing at 1.5 V and 105 C, less three offset sigma of about
+4.3 mV); it was set from a run that read 66 mV there. The regeneration need is the
 time from phase S until the split reaches VDSAT of MN1, which a replica
 device outside the slice gives at the high node's drive over the tail at
 phase L, because the extraction renames the slice's own devices.
@@ -188,29 +189,29 @@ phase L, because the extraction renames the slice's own devices.
      - 368
      - 275
    * - write_cold
-     - 566
+     - 567
      - 212
      - 355
    * - disturb_hot
      - 306
      - 254
      - 52
-   * - ff, 1.95 V, -40 C (dV0 67 mV)
+   * - ff, 1.95 V, -40 C
      - 254
-     - 122
      - 133
-   * - ff, 1.5 V, 105 C (dV0 67 mV)
+     - 121
+   * - ff, 1.5 V, 105 C
      - 400
-     - 274
-     - 126
+     - 303
+     - 98
 
 The extracted gap is about 1.8 times the schematic's, because the four
 gap inverters and phase L's nand2 carry 2 to 4 fF of wire each in the
 drawing against 0.5 fF in the schematic.
 
 The chain's gap is shorter than the specification's formula wherever the
-formula was printed (357 against 679 ps at typ, 728 against 1183 ps at
-slow_cold, 566 against 944 ps at write_cold). The formula's PMOS term takes VDD less VPR as the droop of
+formula was printed: 306 to 728 ps against 693 to 1185 ps at the five
+corners. The formula's PMOS term takes VDD less VPR as the droop of
 the high sense node at phase L, 350 to 640 mV, which itself depends on the
 gap, so the formula is not a fixed target here. The row gap_slack holds the
 chain's gap against the simulated need, and the formula is printed beside it

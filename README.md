@@ -32,7 +32,35 @@ the drawn slice.
 
 ## Results
 
-RESULTS_TABLE
+The figures below carry the slice's extraction wherever a bench holds the
+slice. The macro's figures come from the clean-clone CI run of commit a9bb7e8
+(`.ci/run`, 8 cores, started in the session that made this commit, and read
+from its macro run folders as each finished; that run's own table is
+`build/signoff/flest/spec/table.md`). The other figures are nominal
+`signoff sim` runs of the same design, named in doc/timing.rst, and the
+slice's offset is its `signoff run signoff/slice.toml`. A figure marked CI
+is left to the CI run's table, because it had not finished when this page
+was written.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| function_typ | 0 bit errors | 0 | typ, patterns 0 and 1 |
+| bit_errors | 0 bit errors | 0 | typ, slow_cold, slow_hot and write_cold pattern 0 so far; disturb_hot and write_cold pattern 1: CI |
+| access_time | at most 6.0 ns, extracted | 5.56 ns | slow_cold, pattern 1 (slow_hot 4.75 ns, typ 2.75 ns) |
+| offset_sigma | at most 10 mV, extracted | 2.63 mV | the slice's configuration, typ, 1.5 V, 100 samples; this configuration's own: CI |
+| column_reads | 0 failed reads | CI | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
+| column_reads_1v35 (stretch) | 0 failed reads | CI | slow_cold and slow_hot at 1.35 V, 100 samples each |
+| split | at least 100 mV | 262 mV | slow_hot, nominal (typ 333 mV) |
+| test_split_share | 40 to 60% | 48.8 to 54.8% | every corner and both crossings, nominal |
+| read_energy | at most 3.0 pJ | 6.63 pJ, pending | typ, pattern 0 |
+| address_pass | 0 bit errors | CI | typ, pattern 2 |
+| test_mode_pass | 0 bit errors | CI | typ, patterns 0 and 1, tm 1 |
+| old_row_peak | at most 10% of vdd | 0.03% | every corner, nominal, 20 ps before the latch's last moment |
+| write_margin | at least 0 ps | 343 ps | disturb_hot, both modes, nominal |
+| write_mismatch | at least 0 ps | CI | write_cold, 100 samples |
+| disturb_mismatch | 0 flipped cells | CI | disturb_hot, 100 samples |
+| gap_slack | at least 0 ps | 52 ps of a 306 ps gap | disturb_hot, nominal |
+| slice drc, lvs | clean | clean | `signoff run signoff/slice.toml`, 11.2 by 64.6 um |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending`, which `make test` prints. The model, the March C-
@@ -58,7 +86,7 @@ latches. The macro's own clk-to-q is in the last line.
 | phase L to strobe (nor2, 2 inverters) | 0.35 | 0.58 | 0.47 |
 | strobe to q (output latch) | 0.30 | 0.54 | 0.47 |
 | total, column bench | 4.05 | 4.79 | 4.09 |
-| macro clk to q, with clock buffers and latches, against 5.0 ns | 4.50 | MACRO_SC | MACRO_SH |
+| macro clk to q, with clock buffers and latches, against 5.0 ns | 4.50 | 5.56 | 4.75 |
 
 The window splits as the dummy wordline (0.01 ns behind the wordline at
 slow_cold), s1 (0.15), s1 to s7 (0.56), the tap buffer (0.23), the selector
@@ -105,19 +133,20 @@ the energy bench at typical:
 
 Run once outside CI with `make crossings` (tools/crossings.py), which takes
 each bench's deck from `signoff sim` at typ and swaps its process, supply and
-temperature, R and C low. Nominal, slice extracted, on commit 84bb66d except
-the gap bench, which ran at a dV0 of 67 mV before dV0 moved to 53 mV.
+temperature, R and C low. Nominal, slice extracted, on commit a9bb7e8, but
+for the write and race benches and the macro, which ran on commit 84bb66d
+with device bypass on.
 
 | Bench | Figure | ff, 1.95 V, -40 C | ff, 1.5 V, 105 C |
 |---|---|---|---|
-| column | normal split, bitline (mV) | 477 to 553 | 224 to 288 |
-| column | test share (%) | 49.0 to 49.5 | 48.7 to 50.6 |
+| column | normal split, bitline (mV) | 477 to 553 | 231 to 277 |
+| column | test share (%) | 49.0 to 49.4 | 49.1 to 50.5 |
 | column | failed reads, normal and test | 0, 0 | 0, 0 |
 | write | least write margin (ps) | 422 | 452 |
-| gap | gap, needed, slack (ps) | 254, 122, 133 | 400, 274, 126 |
+| gap | gap, needed, slack (ps) | 254, 133, 121 | 400, 303, 98 |
 | race | old row's peak (% of vdd) | 0.0 | 0.0 |
-| macro, pattern 0 | bit errors | MACRO_FC_ERR | MACRO_FH_ERR |
-| macro, pattern 0 | access (ns) | MACRO_FC_ACC | MACRO_FH_ACC |
+| macro, pattern 0 | bit errors | 0 | 0 |
+| macro, pattern 0 | access (ns) | 2.06 | 3.21 |
 
 No block failed at the crossings, so no crossing became a row.
 
@@ -146,7 +175,7 @@ Two commands set everything up:
 | `make` | netlists the cells and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not |
 | `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending` |
 
-`make energy` and `make crossings` run the energy bench and the crossings.
+`make energy`, `make crossings` and `make picture` run the energy bench, the crossings and the layout's picture.
 `.ci/run` installs what it uses and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
@@ -158,52 +187,55 @@ verdict is SIGNOFF OPEN.
 ## Run time
 
 Every simulation runs on one thread. A whole-macro run (one pattern, 128
-cycles, 2.6 us) with the slice extracted took 864 CPU-seconds at slow_cold
-and TYP_BONLY at typ, side by side with other runs. Each macro run holds about
+cycles, 2.6 us) with the slice extracted took 1088 CPU-seconds at slow_cold
+and 1105 at typ, side by side with other runs. Each macro run holds about
 2.5 GB, so `make test` runs as many jobs as there are cores or 3 GB blocks of
 free memory, whichever is fewer.
 
 | Bench | CPU a run (s) | Runs in CI | CPU-minutes |
 |---|---|---|---|
-| macro (13 row runs, 1 for the decoder fault, 2 for the layout fault) | 860 | 16 | 229 |
-| column (5 corners, 400 mismatch samples, 5 for the tap fault) | 15 | 410 | 101 |
-| write (5 corners, 100 samples) | 15 | 105 | 26 |
-| disturb (100 samples) | 17 | 100 | 28 |
-| offset (100 samples here, 100 in the slice's configuration) | 5 | 200 | 16 |
+| macro (13 row runs, 1 for the decoder fault, 2 for the layout fault) | 1100 | 16 | 293 |
+| column (5 corners, 400 mismatch samples, 5 for the tap fault) | 17 | 410 | 116 |
+| write (5 corners, 100 samples) | 19 | 105 | 33 |
+| disturb (100 samples) | 27 | 100 | 45 |
+| offset (100 samples here, 100 in the slice's configuration) | 5.5 | 200 | 18 |
 | gap (5 corners, 5 for the phase-L fault) | 10 | 10 | 2 |
-| race (5 corners) | 55 | 5 | 5 |
-| total | | 846 | 407 |
+| race (5 corners) | 52 | 5 | 4 |
+| total | | 846 | 511 |
 
-The CPU a run is one typical run of each bench timed while designing (the
-macro's at slow_cold), the runs are those that the rows, samples and faults
-ask for, and the total is their product. The clean-clone CI run of commit
-CI_COMMIT took CI_SECONDS s of `make test` on 8 cores. CI therefore stays far
-over the 250 CPU-minutes that a 2-core machine can spend within CI's 120
-minutes: the 16 macro runs alone take 229, and drawing the slice made each
-macro run slower, because its extraction adds several hundred capacitors.
-This is not met.
+The CPU a run is one run of each bench at typ, timed while designing beside
+other runs (the macro's at slow_cold and typ), the runs are those that the
+rows, samples and faults ask for, and the total is their product. The
+clean-clone CI run of commit a9bb7e8 took 21 to 24 minutes of wall time for
+each of its first seven macro runs, side by side; its total is in its own
+log, because it had not finished when this page was written.
+CI is far over the 250 CPU-minutes that a 2-core machine can spend within
+CI's 120 minutes: the 16 macro runs alone take about 290, and drawing the
+slice made each macro run slower, because its extraction adds several
+hundred capacitors. This is not met.
 
-Device bypass is the one simulator lever kept ([spice] options in
-signoff/flest.toml). Each bench ran with and without it at typ and slow_cold,
-and every figure agreed within 1%, except the offset bench's nominal offset,
-a few tenths of a millivolt, which moved by 0.1 mV against a search step of
-0.25 mV. A 1 ns maximum step and a truncation tolerance of 14 were tried on
-the macro and not kept.
+No simulator lever is kept. Each was run with and without at typ and
+slow_cold, and each moved some row's figure by more than 1%:
 
 | Run | Without levers | Bypass | Bypass and 1 ns step | Bypass, 1 ns step, trtol 14 |
 |---|---|---|---|---|
-| macro typ, access (ns) | 2.7373 | TYP_BONLY_ACC | 2.7370 | |
-| macro typ, read energy (pJ) | 6.6250 | TYP_BONLY_EN | 6.6243 | |
-| macro typ, CPU (s) | 1105 | TYP_BONLY | 712 | |
+| macro typ, access (ns) | 2.7373 | | 2.7370 | |
+| macro typ, read energy (pJ) | 6.6250 | | 6.6243 | |
+| macro typ, CPU (s) | 1105 | | 712 | |
 | macro slow_cold, access (ns) | 5.5563 | 5.5394 | 5.6487 | |
 | macro slow_cold, read energy (pJ) | 4.6144 | 4.6151 | 4.6091 | |
 | macro slow_cold, CPU (s) | 1088 | 864 | 765 | |
+| column typ, normal split (mV) | 433.8, 332.5 | 417.7, 357.2 | | |
+| column typ, test share (%) | 49.3, 53.0 | 48.4, 52.5 | | |
 | macro slow_cold on the schematic, access (ns) | 4.0557 | | 4.0397 | 3.9913 |
 
-Bit errors were 0 in every macro run. The short benches with and without
-bypass, on the schematic at typ and slow_cold, differed by at most 0.6% in
-the column's splits and shares, 0.9% in the gap's formula terms and 0.04% in
-the disturb peaks, and took 0 to 20% less CPU.
+The 1 ns maximum step moved the macro's slow_cold access by 1.7%, and
+device bypass moved the column's typical split by 4 to 7%, though it held
+every other bench within 1% at both corners (write margins, gap slack,
+disturb failures, the race's peak, and the column at slow_cold) and the
+offset's nominal figure within 0.05 mV. The column's split at typ moves
+that much with so small a change that its own numerical accuracy is in
+doubt; this is not resolved.
 
 ## Documents
 
