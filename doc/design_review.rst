@@ -39,7 +39,9 @@ First review
        MN1B, MN2A, MN2B).
      - The offset bench, 100 samples at 1.5 V at typical, on the schematic
        (row offset_sigma), read 4.02 mV in the CI run against the plan's
-       5.1 mV. The extracted slice is not drawn yet.
+       5.1 mV. With MP4 and MP5 halved to 1/0.5 and the slice drawn
+       in common centroid, the extraction read 2.81 mV (``signoff run
+       signoff/slice.toml`` on commit ee7c709).
    * - D3
      - serious
      - The sense node lags the bitline through the mux PMOS, so dV0 and the

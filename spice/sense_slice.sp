@@ -1,8 +1,8 @@
 * Sense slice: one bit. Four columns of precharge and mux, the write driver,
-* the sense amplifier, the output latch, and the
-* slice's own phase-S selector and phase drivers. The supplies of the
-* precharge, the phase drivers and the output latch are brought out apart
-* so that the energy bench can measure them; the macro joins them.
+* the sense amplifier, the output latch, and the slice's own phase-S
+* selector and phase drivers. The supplies of the precharge, the phase
+* drivers and the output latch are brought out apart so that the energy
+* bench can measure them; the macro joins them.
 .subckt sense_slice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 pre_n we d
 + tap_normal tap_test c_norm c_norm_n c_test c_test_n write write_n ck ck_n q

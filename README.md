@@ -38,7 +38,7 @@ slice. The macro's figures come from the clean-clone CI run of commit a9bb7e8
 from its macro run folders as each finished; that run's own table is
 `build/signoff/flest/spec/table.md`). The other figures are nominal
 `signoff sim` runs of the same design, named in doc/timing.rst, and the
-slice's offset is its `signoff run signoff/slice.toml`. A figure marked CI
+slice's offset is its `signoff run signoff/slice.toml` on commit ee7c709. A figure marked CI
 is left to the CI run's table, because it had not finished when this page
 was written.
 
@@ -47,7 +47,7 @@ was written.
 | function_typ | 0 bit errors | 0 | typ, patterns 0 and 1 |
 | bit_errors | 0 bit errors | 0 | typ, slow_cold, slow_hot and write_cold pattern 0 so far; disturb_hot and write_cold pattern 1: CI |
 | access_time | at most 6.0 ns, extracted | 5.56 ns | slow_cold, pattern 1 (slow_hot 4.75 ns, typ 2.75 ns) |
-| offset_sigma | at most 10 mV, extracted | 2.63 mV | the slice's configuration, typ, 1.5 V, 100 samples; this configuration's own: CI |
+| offset_sigma | at most 10 mV, extracted | 2.81 mV | the slice's configuration (SIGNOFF PASS on commit ee7c709), typ, 1.5 V, 100 samples; this configuration's own: CI |
 | column_reads | 0 failed reads | CI | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
 | column_reads_1v35 (stretch) | 0 failed reads | CI | slow_cold and slow_hot at 1.35 V, 100 samples each |
 | split | at least 100 mV | 262 mV | slow_hot, nominal (typ 333 mV) |
