@@ -45,7 +45,7 @@ was written.
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_typ | 0 bit errors | 0 | typ, patterns 0 and 1 |
-| bit_errors | 0 bit errors | 0 | typ, slow_cold, slow_hot and write_cold pattern 0 so far; disturb_hot and write_cold pattern 1: CI |
+| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 (access 2.45 ns at disturb_hot, 4.27 ns at write_cold) |
 | access_time | at most 6.0 ns, extracted | 5.56 ns | slow_cold, pattern 1 (slow_hot 4.75 ns, typ 2.75 ns) |
 | offset_sigma | at most 10 mV, extracted | 2.81 mV | the slice's configuration (SIGNOFF PASS on commit ee7c709), typ, 1.5 V, 100 samples; this configuration's own: CI |
 | column_reads | 0 failed reads | CI | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
