@@ -128,7 +128,7 @@ normal tap moved from s5 to s7.
 Open: read energy
 -----------------
 
-The macro reads 6.62 pJ an access at typical with the slice extracted
+The macro reads 6.63 pJ an access at typical with the slice extracted
 (pattern 0), and read 5.05 pJ on the schematic before the slice was drawn,
 against 3.0 pJ. On the schematic the energy bench splits a read at typical
 as: timing chain and phase
