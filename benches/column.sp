@@ -1,5 +1,6 @@
 FLEST critical column read, normal and test mode
-* Column 0 holds 0 in row 15 and 1 in rows 0 to 14; column 1 the reverse.
+* Column 0 holds 0 in row 15 and 1 in rows 0 to 14, column 1 the reverse,
+* and columns 2 and 3 the inverse of columns 0 and 1.
 * Cycles: column 0 and 1 in normal mode, then both in test mode.
 .include ../spice/column_array.sp
 .include ../spice/sense_slice.sp
@@ -56,10 +57,40 @@ xload q qload vdd vss inv4
 .ic v(xcells.xr14c0.q)={vdd} v(xcells.xr14c0.qb)=0 v(xcells.xr14c1.q)=0 v(xcells.xr14c1.qb)={vdd}
 .ic v(xs.xout.qi)={vdd} v(xs.xout.qi_n)=0
 
+* columns 2 and 3: a neighbour's discharged bitline on the far side of the
+* read, behind the off mux
+.ic v(xcells.xr15c2.q)={vdd} v(xcells.xr15c2.qb)=0 v(xcells.xr15c3.q)=0 v(xcells.xr15c3.qb)={vdd}
+.ic v(xcells.xr0c2.q)=0 v(xcells.xr0c2.qb)={vdd} v(xcells.xr0c3.q)={vdd} v(xcells.xr0c3.qb)=0
+.ic v(xcells.xr1c2.q)=0 v(xcells.xr1c2.qb)={vdd} v(xcells.xr1c3.q)={vdd} v(xcells.xr1c3.qb)=0
+.ic v(xcells.xr2c2.q)=0 v(xcells.xr2c2.qb)={vdd} v(xcells.xr2c3.q)={vdd} v(xcells.xr2c3.qb)=0
+.ic v(xcells.xr3c2.q)=0 v(xcells.xr3c2.qb)={vdd} v(xcells.xr3c3.q)={vdd} v(xcells.xr3c3.qb)=0
+.ic v(xcells.xr4c2.q)=0 v(xcells.xr4c2.qb)={vdd} v(xcells.xr4c3.q)={vdd} v(xcells.xr4c3.qb)=0
+.ic v(xcells.xr5c2.q)=0 v(xcells.xr5c2.qb)={vdd} v(xcells.xr5c3.q)={vdd} v(xcells.xr5c3.qb)=0
+.ic v(xcells.xr6c2.q)=0 v(xcells.xr6c2.qb)={vdd} v(xcells.xr6c3.q)={vdd} v(xcells.xr6c3.qb)=0
+.ic v(xcells.xr7c2.q)=0 v(xcells.xr7c2.qb)={vdd} v(xcells.xr7c3.q)={vdd} v(xcells.xr7c3.qb)=0
+.ic v(xcells.xr8c2.q)=0 v(xcells.xr8c2.qb)={vdd} v(xcells.xr8c3.q)={vdd} v(xcells.xr8c3.qb)=0
+.ic v(xcells.xr9c2.q)=0 v(xcells.xr9c2.qb)={vdd} v(xcells.xr9c3.q)={vdd} v(xcells.xr9c3.qb)=0
+.ic v(xcells.xr10c2.q)=0 v(xcells.xr10c2.qb)={vdd} v(xcells.xr10c3.q)={vdd} v(xcells.xr10c3.qb)=0
+.ic v(xcells.xr11c2.q)=0 v(xcells.xr11c2.qb)={vdd} v(xcells.xr11c3.q)={vdd} v(xcells.xr11c3.qb)=0
+.ic v(xcells.xr12c2.q)=0 v(xcells.xr12c2.qb)={vdd} v(xcells.xr12c3.q)={vdd} v(xcells.xr12c3.qb)=0
+.ic v(xcells.xr13c2.q)=0 v(xcells.xr13c2.qb)={vdd} v(xcells.xr13c3.q)={vdd} v(xcells.xr13c3.qb)=0
+.ic v(xcells.xr14c2.q)=0 v(xcells.xr14c2.qb)={vdd} v(xcells.xr14c3.q)={vdd} v(xcells.xr14c3.qb)=0
+
+* the rest of row 15, alternating
+* Without these the operating point leaves the symmetric cells balanced at
+* mid-rail, where each settles on numerical noise.
+.ic v(xcells.xr15c4.q)=0 v(xcells.xr15c4.qb)={vdd} v(xcells.xr15c5.q)={vdd} v(xcells.xr15c5.qb)=0
+.ic v(xcells.xr15c6.q)=0 v(xcells.xr15c6.qb)={vdd} v(xcells.xr15c7.q)={vdd} v(xcells.xr15c7.qb)=0
+.ic v(xcells.xr15c8.q)=0 v(xcells.xr15c8.qb)={vdd} v(xcells.xr15c9.q)={vdd} v(xcells.xr15c9.qb)=0
+.ic v(xcells.xr15c10.q)=0 v(xcells.xr15c10.qb)={vdd} v(xcells.xr15c11.q)={vdd} v(xcells.xr15c11.qb)=0
+.ic v(xcells.xr15c12.q)=0 v(xcells.xr15c12.qb)={vdd} v(xcells.xr15c13.q)={vdd} v(xcells.xr15c13.qb)=0
+.ic v(xcells.xr15c14.q)=0 v(xcells.xr15c14.qb)={vdd} v(xcells.xr15c15.q)={vdd} v(xcells.xr15c15.qb)=0
+
 .control
 set num_threads=1
 save clk wl q bl0 blb0 bl1 blb1 xs.dl xs.dlb xs.saen vdd
-tran 5p 90n 0 100p
++ ck_n xctrl.xchain.ck_late_n xctrl.wl_en xs.sap_n xs.strobe
+tran 5p 90n 0 1n
 let half = v(vdd)[0] / 2
 
 * phase S and wordline of each read
@@ -89,6 +120,15 @@ meas tran mbl4 find v(bl1) at=$&ts4
 meas tran mblb4 find v(blb1) at=$&ts4
 meas tran mdl4 find v(xs.dl) at=$&ts4
 meas tran mdlb4 find v(xs.dlb) at=$&ts4
+
+* stages of the first read, for the timing budget
+meas tran c_clk when v(clk)=$&half rise=1
+meas tran c_ck_n when v(ck_n)=$&half fall=1
+meas tran c_late when v(xctrl.xchain.ck_late_n)=$&half fall=1
+meas tran c_wl_en when v(xctrl.wl_en)=$&half rise=1
+meas tran c_phase_l when v(xs.sap_n)=$&half fall=1
+meas tran c_strobe when v(xs.strobe)=$&half rise=1
+meas tran c_q when v(q)=$&half fall=1
 
 * q at the end of each cycle: 0, 1, 0, 1
 meas tran q1 find v(q) at=29n
@@ -121,5 +161,16 @@ print test_share_pct
 let window_ps = 1e12 * (wf1 - wr1)
 let test_window_ps = 1e12 * (wf3 - wr3)
 print failed_reads test_failed_reads window_ps test_window_ps
+let clk_to_ck_n_ps = 1e12 * (c_ck_n - c_clk)
+let ck_n_to_late_ps = 1e12 * (c_late - c_ck_n)
+let late_to_wl_en_ps = 1e12 * (c_wl_en - c_late)
+let wl_en_to_wl_ps = 1e12 * (wr1 - c_wl_en)
+let wl_to_phase_s_ps = 1e12 * (ts1 - wr1)
+let phase_s_to_l_ps = 1e12 * (c_phase_l - ts1)
+let phase_l_to_strobe_ps = 1e12 * (c_strobe - c_phase_l)
+let strobe_to_q_ps = 1e12 * (c_q - c_strobe)
+let clk_to_q_ps = 1e12 * (c_q - c_clk)
+print clk_to_ck_n_ps ck_n_to_late_ps late_to_wl_en_ps wl_en_to_wl_ps wl_to_phase_s_ps
+print phase_s_to_l_ps phase_l_to_strobe_ps strobe_to_q_ps clk_to_q_ps
 .endc
 .end

@@ -90,7 +90,7 @@ set num_threads=1
 save clk wl q bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 vdd
 + xcells.xr15c0.q xcells.xr15c0.qb xcells.xr15c1.q xcells.xr15c1.qb
 + xcells.xr15c2.q xcells.xr15c2.qb xcells.xr15c3.q xcells.xr15c3.qb
-tran 5p 130n 0 100p
+tran 5p 130n 0 1n
 let half = v(vdd)[0] / 2
 
 * q at the end of each cycle: 0, 1, 0, 1, 0, 1

@@ -60,7 +60,7 @@ cq0 q0 vss 10f
 set num_threads=1
 save vin#branch vtiming#branch vdummy#branch vdecode#branch varray#branch
 + vprecharge#branch vsense#branch vout#branch q0 vdd_in
-tran 20p 140n 0 200p
+tran 20p 140n 0 1n
 let supply = v(vdd_in)[0]
 
 * Cycle k spans its clock rise at 20 + 20k ns to the next rise. Reads are

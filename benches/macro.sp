@@ -59,7 +59,7 @@ cq0 q0 vss 10f
 set num_threads=1
 save clk q3 q2 q1 q0 vmacro#branch pat tmv vdd
 
-tran 20p 2.6u 0 200p
+tran 20p 2.6u 0 1n
 wrdata macro.dat v(clk) v(q3) v(q2) v(q1) v(q0) i(vmacro) v(pat) v(tmv) v(vdd)
 rusage totcputime
 .endc

@@ -91,7 +91,7 @@ xload q qload vdd vss inv4
 set num_threads=1
 save clk wl we d xcells.xr15c0.q xcells.xr15c0.qb xcells.xr15c1.q xcells.xr15c1.qb
 + xcells.xr15c2.q xcells.xr15c2.qb xcells.xr15c3.q xcells.xr15c3.qb bl0 blb0 vdd
-tran 5p 90n 0 100p
+tran 5p 90n 0 1n
 let half = v(vdd)[0] / 2
 
 * wordline of each write

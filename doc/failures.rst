@@ -125,6 +125,45 @@ the mux, write driver, amplifier and latch next to each other (11.2 by
 The extra sense-node load still raised the share by 6 to 8 points, so the
 normal tap moved from s5 to s7.
 
+Step control that did not control
+---------------------------------
+
+Every run up to commit 86f4d23 used ngspice's default step control, whose
+charge tolerance (1e-14 C) is larger than the charge on most nodes of this
+design. The truncation-error test therefore never limited the step, which
+grew to the deck's maximum (100 or 200 ps) straight through switching
+edges, and the figures moved with that maximum: the column's typical split
+read 410 mV with a 100 ps maximum and 389 mV with 1 ns, and the slow_cold
+window 1874 and 1941 ps. Against a reference run (chgtol 1e-18, reltol 1e-4,
+trtol 1, 20 ps maximum step, 15 times the CPU) the default settings read the
+typical split 15% high, the slow_cold split 9% high, the window 4 to 7% long
+and the typical write margin 20% long, and the macro's typical access 5.5%
+long (2.737 ns against 2.594 ns with trtol 1). With ``trtol=1`` every step
+is limited by the truncation error again: the column's figures lie within
+1% of the reference at typ and slow_cold, and the write margin, disturb
+peak and gap slack within 1.5% at typ, where the offset (-2.70 against
+-2.75 mV) and the race's peak (a fraction of a millivolt) differ by 2 and
+4%. The column's figures no longer depend on the maximum step, which is now
+1 ns where a bench idles between cycles. The macro costs 1.7 times the iterations.
+The previous runs' figures in these documents are replaced where a run of
+the new settings made them, and are marked where not.
+
+Column bench cells left at their metastable point
+-------------------------------------------------
+
+The column bench set the starting state of columns 0 and 1 only. The other
+two columns behind the mux and the rest of the accessed row started where
+the operating point left each symmetric cell, at about 0.64 V on both
+nodes, and each settled to 0 or 1 on numerical noise. Which way they fell
+changed with any setting of the simulator and moved the split of the
+column being read by up to 7% through the off mux, which looked like
+numerical inaccuracy and made device bypass seem to move the column's
+split by 4 to 7%. Columns 2 and 3 now hold the inverse of columns 0 and 1,
+so that a neighbour's discharged bitline sits behind the off mux on the far
+side of each read, and the rest of the row alternates, as in the write and
+disturb benches. With every cell set, bypass moves no column figure by more
+than 0.4%.
+
 Open: read energy
 -----------------
 
