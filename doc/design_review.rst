@@ -165,12 +165,14 @@ names the CI run behind the signed figures.
      - serious
      - CI took about 450 CPU-minutes, 75 minutes on 8 cores, so a 2-core
        machine could not finish inside CI's 120 minutes.
-     - Not fixed. Device bypass, a 1 ns maximum step and a truncation
-       tolerance of 14 were each run with and without at typ and slow_cold;
-       the step moved the macro's slow_cold access by 1.7% and bypass the
-       column's typical split by 4 to 7%, so none is kept.
-     - The lever table and the CPU table in the README: CI takes about
-       510 CPU-minutes, over the 250 that a 2-core machine allows.
+     - Not fixed. The levers first tried moved figures by more than 1%
+       because the default step control was itself far from converged and
+       the column bench left cells metastable (doc/failures.rst). With
+       ``trtol=1``, which accuracy needs, device bypass and a 1 ns idle
+       step are kept, and three faults moved off the macro.
+     - The lever and CPU tables in the README: the CI run of commit 37e0df7
+       took 112 minutes on 8 cores and about 600 to 665 CPU-minutes, over
+       the 250 that a 2-core machine allows.
    * - R2
      - serious
      - Phase S followed the dummy wordline's fall, 1.1 ns after its tap at
@@ -179,8 +181,9 @@ names the CI run behind the signed figures.
        stages from the dummy wordline (s1 test, s7 normal). The wordline and
        the mux end on the same tap line, the mux through one wide nand2.
      - The column bench at every corner and at both crossings, slice
-       extracted: share 48.8 to 54.8%, normal split 262 mV at slow_hot. The
-       fault test_tap_on_normal moves the share to 100% (schematic check).
+       extracted, CI run of commit 37e0df7 and the crossings: share 49.4 to
+       54.1%, normal split 235 mV at slow_hot. The fault test_tap_on_normal
+       moves the share to 100% (schematic check).
    * - R3
      - serious
      - Read energy was 6.40 pJ at typical, with 1.30 pJ in dummy-row cells
@@ -190,8 +193,8 @@ names the CI run behind the signed figures.
        phase L drop two gates after the clock falls and precharge four gates
        later, and the windows are shorter. An energy bench gives each block
        its own supply.
-     - benches/energy.sp at typical: 5.20 pJ on the schematic and 6.78 pJ
-       with the slice extracted, the dummy row at 0.26 pJ. The row stays
+     - benches/energy.sp at typical: 5.20 pJ on the schematic and 6.73 pJ
+       with the slice extracted (commit 37e0df7), the dummy row at 0.26 pJ. The row stays
        pending; the README lists the attempts.
    * - R4
      - serious
@@ -243,7 +246,8 @@ changed arrangement was not reviewed again.
      - Each tap node drives one buffer, and the selectors hang on the
        buffered tap lines, so a chain node carries the same load in every
        mode. The taps were chosen on the column bench.
-     - The column bench at every corner, slice extracted: 48.8 to 54.8%.
+     - The column bench at every corner, slice extracted: 49.8 to 53.8%
+       (CI run of commit 37e0df7).
    * - T2
      - serious
      - The isolation pair put two PMOS in series with the sense node, and the
@@ -297,8 +301,9 @@ decks of its own with assumed sizes.
    * - V1
      - serious
      - A test-mode read at a cold tester puts more split on the latch than a
-       normal read of the same process at 1.5 V and 105 C (356 mV at
-       slow_cold against 262 mV at slow_hot, slice extracted), so a cold
+       normal read of the same process at 1.5 V and 105 C (288 mV at
+       slow_cold against 235 mV at slow_hot, slice extracted, CI run of
+       commit 37e0df7), so a cold
        screen passes parts that can fail in the field.
      - Open. The test-mode procedure runs the screen at 1.5 V and the
        hottest temperature the tester reaches; it goes into the datasheet.

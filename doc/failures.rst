@@ -167,8 +167,9 @@ than 0.4%.
 Open: read energy
 -----------------
 
-The macro reads 6.63 pJ an access at typical with the slice extracted
-(pattern 0), and read 5.05 pJ on the schematic before the slice was drawn,
+The macro reads 6.56 pJ an access at typical with the slice extracted
+(pattern 0, CI run of commit 37e0df7), and read 5.05 pJ on the schematic
+before the slice was drawn, with the default step control,
 against 3.0 pJ. On the schematic the energy bench splits a read at typical
 as: timing chain and phase
 drivers 2.37 pJ, bitline precharge 0.84 pJ, decoders and the selected
@@ -178,5 +179,5 @@ row 0.26 pJ, input latches and clock 0.20 pJ. The chain's global nets
 and the four slices' phase drivers carry most of the first figure. Each
 sense node swings to ground through 45 fF of gates and mux drains in every
 read. The drawn slice adds its wiring to the phase drivers, the sense nodes
-and the output latch (6.78 pJ in the energy bench). The three attempts are
+and the output latch (6.73 pJ in the energy bench on commit 37e0df7). The three attempts are
 listed in the README.

@@ -7,9 +7,9 @@ that chain through a short path. The first build took phase S from the fall
 of the dummy wordline, about 1.1 ns of decoder and driver delay after its
 tap at slow_cold, and that fixed delay sat in both windows. This page
 describes the arrangement that replaced it. Figures are nominal runs with
-the drawn slice's extraction (``signoff sim signoff/flest.toml column
---corner C --samples 0`` and the gap bench likewise, and
-``tools/crossings.py`` for the crossings) unless a figure says otherwise.
+the drawn slice's extraction and ``trtol=1`` on commit 37e0df7: the locked
+corners from its clean-clone CI run, the crossings from
+``tools/crossings.py``, unless a figure says otherwise.
 
 Clock and wordline enable
 -------------------------
@@ -86,9 +86,10 @@ on MN3. Phase L is a nand2 of phase S delayed by four inverters and ``ck``,
 and the read strobe is a nor2 of phase L and ``ck_n`` followed by two
 inverters.
 
-The mux turns off about 110 ps after phase S at the slow corners with the
-slice extracted (150 to 260 ps on the schematic), because its path drives
-the four slices' select lines, while phase S drives one tail gate. The latch therefore regenerates against the selected bitline for that
+The mux turns off 152 to 264 ps after phase S with the slice extracted
+(the gap bench's mux_off_ps; 264 ps at slow_cold, 245 ps at slow_hot),
+because its path drives the four slices' select lines, while phase S drives
+one tail gate. The latch therefore regenerates against the selected bitline for that
 time, which the gap bench includes.
 
 Share of the split
@@ -97,7 +98,7 @@ Share of the split
 The test window is the fixed part alone (s1, its tap buffer, the selector
 and the phase-S gates), and the normal window adds six chain stages. With
 unit stages and inv4 tap buffers both parts are made of lightly loaded
-CMOS gates, and the share holds within 48.8 to 54.8% on the bitlines over
+CMOS gates, and the share holds within 49.4 to 54.1% on the bitlines over
 the five corners and both crossings (ff at 1.95 V and -40 C, ff at 1.5 V and
 105 C). On the schematic, with its 3 fF data-line estimate, the normal tap
 was s5; the drawn slice's 22.6 fF on each sense node raised the share by 6
@@ -112,49 +113,49 @@ to 8 points, and the tap moved to s7.
      - Share (%)
      - Sense split, normal and test (mV)
    * - typ
-     - 333 to 434
-     - 176 to 214
-     - 49.3 to 53.0
-     - 255 to 326, 111 to 153
+     - 316 to 359
+     - 160 to 187
+     - 50.6 to 51.9
+     - 235 to 276, 96 to 122
    * - slow_cold
-     - 700 to 778
-     - 356 to 398
-     - 50.9 to 51.1
-     - 320 to 354, 192 to 221
+     - 578 to 648
+     - 288 to 325
+     - 49.8 to 50.2
+     - 301 to 332, 167 to 195
    * - slow_hot
-     - 262 to 299
-     - 128 to 149
-     - 48.8 to 49.9
-     - 204 to 239, 80 to 100
+     - 235 to 269
+     - 123 to 145
+     - 52.4 to 53.8
+     - 183 to 216, 81 to 102
    * - write_cold
-     - 483 to 507
-     - 265 to 278
-     - 54.7 to 54.8
-     - 308 to 318, 167 to 172
+     - 373 to 417
+     - 190 to 218
+     - 51.1 to 52.2
+     - 268 to 301, 128 to 153
    * - disturb_hot
-     - 314 to 353
-     - 163 to 189
-     - 52.0 to 53.4
-     - 246 to 274, 109 to 136
+     - 276 to 318
+     - 138 to 164
+     - 50.0 to 51.4
+     - 194 to 238, 75 to 100
    * - ff, 1.95 V, -40 C
-     - 477 to 553
-     - 235 to 271
-     - 49.0 to 49.4
-     - 352 to 402, 145 to 188
+     - 414 to 466
+     - 204 to 234
+     - 49.4 to 50.3
+     - 286 to 340, 114 to 143
    * - ff, 1.5 V, 105 C
-     - 231 to 277
-     - 117 to 136
-     - 49.1 to 50.5
-     - 175 to 219, 70 to 88
+     - 211 to 244
+     - 112 to 132
+     - 53.0 to 54.1
+     - 159 to 191, 70 to 89
 
-The smallest normal split is 231 mV, at the ff crossing at 1.5 V and 105 C,
-and among the locked corners 262 mV at slow_hot. The cold corners read
-larger splits, about 2.6 times those at 105 C on the same process, and the
+The smallest normal split is 211 mV, at the ff crossing at 1.5 V and 105 C,
+and among the locked corners 235 mV at slow_hot. The cold corners read
+larger splits, about 2.4 times those at 105 C on the same process, and the
 cause of the difference is not found yet.
 
 Note that a test-mode read at a cold tester puts more split on the latch
-than a normal read of the same part at 1.5 V and 105 C (356 mV of test split
-at slow_cold against 262 mV of normal split at slow_hot). The screen is
+than a normal read of the same part at 1.5 V and 105 C (288 mV of test split
+at slow_cold against 235 mV of normal split at slow_hot). The screen is
 therefore run at 1.5 V and the hottest temperature that the tester reaches.
 
 Gap

@@ -33,67 +33,63 @@ the drawn slice.
 ## Results
 
 The figures below carry the slice's extraction wherever a bench holds the
-slice. The macro's figures come from the clean-clone CI run of commit a9bb7e8
-(`.ci/run`, 8 cores, started in the session that made this commit, and read
-from its macro run folders as each finished; that run's own table is
-`build/signoff/flest/spec/table.md`). The other figures are nominal
-`signoff sim` runs of the same design, named in doc/timing.rst, and the
-slice's offset is its `signoff run signoff/slice.toml` on commit ee7c709. A figure marked CI
-is left to the CI run's table, because it had not finished when this page
-was written.
+slice, and come from the clean-clone CI run of commit 37e0df7 (`.ci/run`, 8
+cores, 6 jobs; its own table is `build/signoff/flest/spec/table.md`, and
+each run's log is under `build/signoff/flest/spec/`), which ran ngspice with
+`trtol=1` (Run time). The slice's DRC, LVS and offset are that run's
+`signoff run signoff/slice.toml`.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_typ | 0 bit errors | 0 | typ, patterns 0 and 1 |
-| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 (access 2.45 ns at disturb_hot, 4.27 ns at write_cold) |
-| access_time | at most 6.0 ns, extracted | 5.56 ns | slow_cold, pattern 1 (slow_hot 4.75 ns, typ 2.75 ns) |
-| offset_sigma | at most 10 mV, extracted | 2.81 mV | the slice's configuration (SIGNOFF PASS on commit ee7c709), typ, 1.5 V, 100 samples; this configuration's own: CI |
-| column_reads | 0 failed reads | CI | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
-| column_reads_1v35 (stretch) | 0 failed reads | CI | slow_cold and slow_hot at 1.35 V, 100 samples each |
-| split | at least 100 mV | 262 mV | slow_hot, nominal (typ 333 mV) |
-| test_split_share | 40 to 60% | 48.8 to 54.8% | every corner and both crossings, nominal |
-| read_energy | at most 3.0 pJ | 6.63 pJ, pending | typ, pattern 0 |
-| address_pass | 0 bit errors | CI | typ, pattern 2 |
-| test_mode_pass | 0 bit errors | CI | typ, patterns 0 and 1, tm 1 |
+| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 (access 2.31 ns at disturb_hot, 3.97 ns at write_cold) |
+| access_time | at most 6.0 ns, extracted | 5.18 ns | slow_cold, pattern 0 (slow_hot 4.45 ns, typ 2.59 ns) |
+| offset_sigma | at most 10 mV, extracted | 2.81 mV | typ, 1.5 V, 100 samples, in both configurations (the slice's: SIGNOFF PASS) |
+| column_reads | 0 failed reads | 0 | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
+| column_reads_1v35 (stretch) | 0 failed reads | 0 | slow_cold and slow_hot at 1.35 V, 100 samples each |
+| split | at least 100 mV | 235 mV | slow_hot, nominal (typ 316 mV) |
+| test_split_share | 40 to 60% | 49.8 to 53.8% | every corner, nominal (49.4 to 54.1% with both crossings) |
+| test_reads | 0 failed reads | 0 | every corner, nominal, both data |
+| read_energy | at most 3.0 pJ | 6.56 pJ, pending | typ, pattern 0 |
+| address_pass | 0 bit errors | 0 | typ, pattern 2 |
+| test_mode_pass | 0 bit errors | 0 | typ, patterns 0 and 1, tm 1 |
 | old_row_peak | at most 10% of vdd | 0.03% | every corner, nominal, 20 ps before the latch's last moment |
-| write_margin | at least 0 ps | 343 ps | disturb_hot, both modes, nominal |
-| write_mismatch | at least 0 ps | CI | write_cold, 100 samples |
-| disturb_mismatch | 0 flipped cells | CI | disturb_hot, 100 samples |
+| write_margin | at least 0 ps | 271 ps | disturb_hot, both modes, nominal |
+| write_mismatch | at least 0 ps | 704 ps | write_cold, 100 samples |
+| disturb_mismatch | 0 flipped cells | 0 | disturb_hot, 100 samples |
 | gap_slack | at least 0 ps | 52 ps of a 306 ps gap | disturb_hot, nominal |
 | slice drc, lvs | clean | clean | `signoff run signoff/slice.toml`, 11.2 by 64.6 um |
 
 The rows that are not met, and the parts not built yet, are listed in
 `signoff/pending`, which `make test` prints. The model, the March C-
-controller, setup and hold, and the planted layout, model and logic faults
-are not built yet.
+controller, setup and hold, and the planted model and logic faults are not
+built yet.
 
 ## Read timing budget
 
 Stage by stage from clk to q in a normal read, at the slow corners with the
-drawn slice extracted. The simulated figures are the nominal column bench
-(`signoff sim signoff/flest.toml column --corner C --samples 0`), whose clock
-comes from a bench driver without the macro's clock buffers and input
-latches. The macro's own clk-to-q is in the last line.
+drawn slice extracted. The simulated figures are the nominal column bench on
+commit 37e0df7 (`signoff sim signoff/flest.toml column --corner
+slow_cold,slow_hot --samples 0`, which prints each stage of its first read),
+whose clock comes from a bench driver without the macro's clock buffers and
+input latches. The macro's own clk-to-q is in the last line.
 
 | Stage | Budget (ns) | slow_cold (ns) | slow_hot (ns) |
 |---|---|---|---|
-| clk to ck_n (nand2) | 0.25 | 0.21 | 0.26 |
-| ck_n to ck_late_n (2 inverters) | 0.40 | 0.36 | 0.32 |
+| clk to ck_n (nand2) | 0.25 | 0.20 | 0.26 |
+| ck_n to ck_late_n (2 inverters) | 0.40 | 0.36 | 0.31 |
 | ck_late_n to wl_en (wide nor2, 16 rows) | 0.35 | 0.33 | 0.23 |
-| wl_en to wordline 50% (nand2, inverter) | 0.50 | 0.48 | 0.37 |
-| window, wordline to phase S | 1.40 | 1.56 | 1.31 |
-| gap, phase S to phase L | 0.50 | 0.73 | 0.66 |
-| phase L to strobe (nor2, 2 inverters) | 0.35 | 0.58 | 0.47 |
-| strobe to q (output latch) | 0.30 | 0.54 | 0.47 |
-| total, column bench | 4.05 | 4.79 | 4.09 |
-| macro clk to q, with clock buffers and latches, against 5.0 ns | 4.50 | 5.56 | 4.75 |
+| wl_en to wordline 50% (nand2, inverter) | 0.50 | 0.51 | 0.41 |
+| window, wordline to phase S | 1.40 | 1.45 | 1.22 |
+| gap, phase S to phase L | 0.50 | 0.73 | 0.65 |
+| phase L to strobe (nor2, 2 inverters) | 0.35 | 0.57 | 0.47 |
+| strobe to q (output latch) | 0.30 | 0.55 | 0.47 |
+| total, column bench | 4.05 | 4.69 | 4.01 |
+| macro clk to q, with clock buffers and latches, against 5.0 ns | 4.50 | 5.18 | 4.45 |
 
-The window splits as the dummy wordline (0.01 ns behind the wordline at
-slow_cold), s1 (0.15), s1 to s7 (0.56), the tap buffer (0.23), the selector
-(0.15) and the phase-S gates (0.46). The slice's own stages, from the
-phase-S gates to q, run 1.5 to 1.8 times slower on the extraction than on
-the schematic, and put the macro at slow_cold over the 5.0 ns aim, though
-under the specification's 6 ns.
+The slice's own stages, from the phase-S gates to q, run 1.5 to 1.8 times
+slower on the extraction than on the schematic, and put the macro at
+slow_cold over the 5.0 ns aim, though under the specification's 6 ns.
 
 ## Read energy
 
@@ -101,26 +97,28 @@ The energy bench (`make energy`, benches/energy.sp) gives each block its own
 supply and reads four words that toggle q, then writes one and idles one
 cycle, at typical (1.8 V, 27 C). A read is the mean of the last three reads,
 each from its clock rise to the next. The schematic column is the design
-before the slice was drawn (normal tap s5); the extracted one is the design
-as it stands.
+before the slice was drawn (normal tap s5), with the default step control;
+the extracted one is the design as it stands, `signoff sim` of the energy
+bench on commit 37e0df7 with `trtol=1`.
 
 | Block | Budget (pJ) | Schematic (pJ) | Slice extracted (pJ) |
 |---|---|---|---|
-| timing chain and phase drivers (with pre_n, wl_en and the tap lines) | 1.00 | 2.37 | 3.25 |
-| bitline precharge | 0.40 | 0.84 | 0.86 |
-| decoders, wordline drivers and the selected wordline | 0.45 | 0.69 | 0.73 |
-| sense amplifiers and write drivers | 0.30 | 0.48 | 0.78 |
+| timing chain and phase drivers (with pre_n, wl_en and the tap lines) | 1.00 | 2.37 | 3.23 |
+| bitline precharge | 0.40 | 0.84 | 0.82 |
+| decoders, wordline drivers and the selected wordline | 0.45 | 0.69 | 0.72 |
+| sense amplifiers and write drivers | 0.30 | 0.48 | 0.80 |
 | output latches and q | 0.30 | 0.36 | 0.71 |
 | dummy row | 0.25 | 0.26 | 0.26 |
 | input latches and clock | 0.20 | 0.20 | 0.20 |
 | array cells | 0.00 | 0.00 | 0.00 |
-| total, against 3.0 pJ | 2.90 | 5.20 | 6.78 |
+| total, against 3.0 pJ | 2.90 | 5.20 | 6.73 |
 
-With the slice extracted, a write cycle takes 5.06 pJ and a clocked idle
-cycle 0.12 pJ. The macro's own read_energy at typical is in the results
+With the slice extracted, a write cycle takes 5.01 pJ and a clocked idle
+cycle 0.11 pJ. The macro's own read_energy at typical is in the results
 table. The row read_energy
 stays in signoff/pending after three recorded attempts, each measured with
-the energy bench at typical:
+the energy bench at typical on the schematic, with the default step
+control:
 
 | Attempt | Change | Read energy (pJ) |
 |---|---|---|
@@ -133,20 +131,18 @@ the energy bench at typical:
 
 Run once outside CI with `make crossings` (tools/crossings.py), which takes
 each bench's deck from `signoff sim` at typ and swaps its process, supply and
-temperature, R and C low. Nominal, slice extracted, on commit a9bb7e8, but
-for the write and race benches and the macro, which ran on commit 84bb66d
-with device bypass on.
+temperature, R and C low. Nominal, slice extracted, on commit 37e0df7.
 
 | Bench | Figure | ff, 1.95 V, -40 C | ff, 1.5 V, 105 C |
 |---|---|---|---|
-| column | normal split, bitline (mV) | 477 to 553 | 231 to 277 |
-| column | test share (%) | 49.0 to 49.4 | 49.1 to 50.5 |
+| column | normal split, bitline (mV) | 414 to 466 | 211 to 244 |
+| column | test share (%) | 49.4 to 50.3 | 53.0 to 54.1 |
 | column | failed reads, normal and test | 0, 0 | 0, 0 |
-| write | least write margin (ps) | 422 | 452 |
+| write | least write margin (ps) | 391 | 362 |
 | gap | gap, needed, slack (ps) | 254, 133, 121 | 400, 303, 98 |
-| race | old row's peak (% of vdd) | 0.0 | 0.0 |
+| race | old row's peak (% of vdd) | 0.03 | 0.03 |
 | macro, pattern 0 | bit errors | 0 | 0 |
-| macro, pattern 0 | access (ns) | 2.06 | 3.21 |
+| macro, pattern 0 | access (ns) | 1.92 | 3.00 |
 
 No block failed at the crossings, so no crossing became a row.
 
@@ -186,56 +182,91 @@ verdict is SIGNOFF OPEN.
 
 ## Run time
 
-Every simulation runs on one thread. A whole-macro run (one pattern, 128
-cycles, 2.6 us) with the slice extracted took 1088 CPU-seconds at slow_cold
-and 1105 at typ, side by side with other runs. Each macro run holds about
-2.5 GB, so `make test` runs as many jobs as there are cores or 3 GB blocks of
-free memory, whichever is fewer.
+Every simulation runs on one thread with ngspice's `trtol=1` and device
+bypass (`[spice]` in signoff/flest.toml and signoff/slice.toml); the offset
+bench and the race bench turn bypass off in their decks. A bench idles between cycles with steps
+of up to 1 ns. Each macro run holds about 2.1 GB, so `make test` runs as
+many jobs as there are cores or 3 GB blocks of free memory, whichever is
+fewer.
 
-| Bench | CPU a run (s) | Runs in CI | CPU-minutes |
+| Bench | Seconds a run | Runs in CI | CPU-minutes |
 |---|---|---|---|
-| macro (13 row runs, 1 for the decoder fault, 2 for the layout fault) | 1100 | 16 | 293 |
-| column (5 corners, 400 mismatch samples, 5 for the tap fault) | 17 | 410 | 116 |
-| write (5 corners, 100 samples) | 19 | 105 | 33 |
-| disturb (100 samples) | 27 | 100 | 45 |
-| offset (100 samples here, 100 in the slice's configuration) | 5.5 | 200 | 18 |
-| gap (5 corners, 5 for the phase-L fault) | 10 | 10 | 2 |
-| race (5 corners) | 52 | 5 | 4 |
-| total | | 846 | 511 |
+| macro (13 row runs) | 1882 | 13 | 408 |
+| column (5 corners, 400 mismatch samples, 15 for three faults) | 20.6 | 420 | 144 |
+| write (5 corners, 100 samples) | 20.3 | 105 | 36 |
+| disturb (100 samples) | 26.7 | 100 | 45 |
+| offset (100 samples here, 100 in the slice's configuration) | 6.8 | 200 | 23 |
+| gap (5 corners, 5 for the phase-L fault) | 11.2 | 10 | 2 |
+| race (5 corners) | 86 | 5 | 7 |
+| total | | 853 | 665 |
 
-The CPU a run is one run of each bench at typ, timed while designing beside
-other runs (the macro's at slow_cold and typ), the runs are those that the
-rows, samples and faults ask for, and the total is their product. The
-clean-clone CI run of commit a9bb7e8 took 21 to 24 minutes of wall time for
-each of its first seven macro runs, side by side; its total is in its own
-log, because it had not finished when this page was written.
+The seconds a run are the mean wall time of each bench's runs in the
+clean-clone CI run of commit 37e0df7, one thread each, the runs are those
+that the rows, samples and faults ask for, and the total is their product.
+That run took 6707 s (112 minutes) on 8 cores with 6 jobs. In its first hour
+up to five runs for the tables below ran beside it, so its first ten macro
+runs took 1603 to 2384 s, and the three that ran alone beside CI's own jobs
+1531 to 1578 s; at those 336 CPU-minutes would go to the macro and 593 to
+the whole.
+
 CI is far over the 250 CPU-minutes that a 2-core machine can spend within
-CI's 120 minutes: the 16 macro runs alone take about 290, and drawing the
-slice made each macro run slower, because its extraction adds several
-hundred capacitors. This is not met.
+CI's 120 minutes, and over the 45 minutes on 8 cores. This is not met.
+Three attempts are recorded:
 
-No simulator lever is kept. Each was run with and without at typ and
-slow_cold, and each moved some row's figure by more than 1%:
+| Attempt | Change | CI CPU-minutes |
+|---|---|---|
+| before | default step control, 100 to 200 ps maximum step, three faults on the macro | 511 |
+| 1 | simulator levers alone (device bypass, a 1 ns step, trtol 14), each run with and without on commit 84bb66d; none kept, because each moved a figure by more than 1% | 511 |
+| 2 | `trtol=1`, which the figures' accuracy needs (doc/failures.rst, Step control that did not control), with device bypass and a 1 ns idle step, faults still on the macro (from the per-run figures) | 754 |
+| 3 | the decoder and layout faults aimed at the column bench (rows split and test_reads) in place of three macro runs | 665 |
 
-| Run | Without levers | Bypass | Bypass and 1 ns step | Bypass, 1 ns step, trtol 14 |
+The second attempt found why the first failed: with the default step
+control the figures moved by up to 20% with any setting, so no lever could
+agree within 1% with a run that was itself that far from converged. Against
+a reference run at chgtol 1e-18, reltol 1e-4, trtol 1 and a 20 ps step,
+which took 3 to 16 times the CPU (not run for the macro, where that would
+take about 6 CPU-hours):
+
+| Figure, typ unless noted | Default, 100 ps step | trtol=1, 1 ns step | Reference |
+|---|---|---|---|
+| column, normal split (mV) | 409.9, 345.8 | 358.5, 318.0 | 355.0, 315.1 |
+| column, test share (%) | 50.7, 52.7 | 51.8, 50.6 | 52.1, 50.8 |
+| column, window (ps) | 1005.6 | 942.8 | 939.0 |
+| column slow_cold, normal split (mV) | 700.3, 632.9 | 644.3, 579.2 | 640.3, 576.2 |
+| column slow_cold, window (ps) | 1873.8 | 1803.5 | 1800.8 |
+| write, least margin (ps) | 498.0 | 420.3 | 414.2 |
+| disturb, peak (mV) | 50.6 | 51.2 | 51.3 |
+| gap, slack (ps, 5 ps step in all three) | 144.8 | 144.8 | 144.7 |
+| offset (mV) | -2.703 | -2.699 | -2.745 |
+| race, old row's peak (%) | 0.0252 | 0.0274 | 0.0263 |
+| macro pattern 0, access (ns), bypass in the second | 2.7373 | 2.5937 | not run |
+
+These column runs hold columns 2 and 3 as columns 0 and 1 (the bench now
+holds their inverse); the write, disturb, gap, race and offset runs are
+their decks at commit 86f4d23. Device bypass, with and without, each on
+the new settings:
+
+| Figure | typ, bypass | typ, without | slow_cold, bypass | slow_cold, without |
 |---|---|---|---|---|
-| macro typ, access (ns) | 2.7373 | | 2.7370 | |
-| macro typ, read energy (pJ) | 6.6250 | | 6.6243 | |
-| macro typ, CPU (s) | 1105 | | 712 | |
-| macro slow_cold, access (ns) | 5.5563 | 5.5394 | 5.6487 | |
-| macro slow_cold, read energy (pJ) | 4.6144 | 4.6151 | 4.6091 | |
-| macro slow_cold, CPU (s) | 1088 | 864 | 765 | |
-| column typ, normal split (mV) | 433.8, 332.5 | 417.7, 357.2 | | |
-| column typ, test share (%) | 49.3, 53.0 | 48.4, 52.5 | | |
-| macro slow_cold on the schematic, access (ns) | 4.0557 | | 4.0397 | 3.9913 |
+| column, normal split (mV) | 359.3, 315.9 | 359.7, 315.9 | 648.4, 577.8 | 648.3, 577.5 |
+| column, test share (%) | 51.95, 50.56 | 51.79, 50.58 | 50.15, 49.76 | 49.97, 49.59 |
+| column, failed reads, normal and test | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| write, margins (ps) | 420.2 to 432.6 | 420.3 to 432.5 | 1141 to 1168 | 1141 to 1168 |
+| disturb, failures, peak (mV) | 0, 51.20 | 0, 51.19 | 0, 37.47 | 0, 37.43 |
+| gap, slack (ps) | 144.6 | 144.8 | 482.7 | 482.9 |
+| race, old row's peak (%) | 0.0279 | 0.0274 | 0.0250 | 0.0265 |
+| offset (mV) | -2.742 | -2.699 | -2.092 | -2.139 |
+| macro pattern 0, bit errors | 0 | 0 | 0 | 0 |
+| macro pattern 0, access (ns) | 2.5937 | 2.5941 | 5.1757 | 5.1648 |
+| macro pattern 0, read energy (pJ) | 6.5613 | 6.5613 | 4.5694 | 4.5691 |
+| macro pattern 0, CPU (s) | 1448 | 1833 | 1826 | 2351 |
 
-The 1 ns maximum step moved the macro's slow_cold access by 1.7%, and
-device bypass moved the column's typical split by 4 to 7%, though it held
-every other bench within 1% at both corners (write margins, gap slack,
-disturb failures, the race's peak, and the column at slow_cold) and the
-offset's nominal figure within 0.05 mV. The column's split at typ moves
-that much with so small a change that its own numerical accuracy is in
-doubt; this is not resolved.
+The typical pair ran beside each other and a few short runs, the slow_cold
+pair beside the CI run, so their CPU compares within each pair only.
+
+Bypass moved the offset by 1.6 to 2.2% and the race's peak, a fraction of
+a millivolt, by 1.8 to 5.6%, so those two benches keep it off; it moved no
+other figure by more than 0.4%.
 
 ## Documents
 
