@@ -341,8 +341,17 @@ decks of its own with assumed sizes.
      - The page explained the larger cold split by a slower chain, but the
        reviewer's decks show inverters only 8% slower and the cell current
        higher when cold.
-     - The explanation was withdrawn; the cause is not found yet.
-     - Not run yet: the window and the cell current per corner.
+     - Mostly found. The read current runs through the 1.2 um pass gate,
+       which is mobility-limited: 28.7 uA at slow_cold against 18.3 uA at
+       slow_hot (1.57 times), where a 0.15 um device at full drive changes
+       1.19 times, as the window does (1452 against 1215 ps). Together
+       these give 1.9 of the 2.4 times in the split; the opposite data in
+       rows 0 to 14 moves the slow_hot split by 0.4% only, so bitline
+       leakage is not the rest. The rest is not found yet.
+     - Operating points of a pass gate in series with a pull-down, and of
+       a unit pull-down, at 1.5 V in each slow corner's models; the column
+       bench at slow_hot with rows 0 to 14 holding row 15's data; windows
+       from the CI run of commit 37e0df7.
 
 The reviewer also found sound, by gate count, the order of the strobe,
 phase S, phase L, precharge and the mux at the clock's fall and rise, the mux

@@ -150,8 +150,11 @@ to 8 points, and the tap moved to s7.
 
 The smallest normal split is 211 mV, at the ff crossing at 1.5 V and 105 C,
 and among the locked corners 235 mV at slow_hot. The cold corners read
-larger splits, about 2.4 times those at 105 C on the same process, and the
-cause of the difference is not found yet.
+larger splits, about 2.4 times those at 105 C on the same process. Most of
+it is the cell's long pass gate, whose mobility-limited current is 1.57
+times higher at -40 C, while the chain's short-channel gates, and so the
+window, change only 1.19 times (doc/design_review.rst, V5); the rest is
+not found yet.
 
 Note that a test-mode read at a cold tester puts more split on the latch
 than a normal read of the same part at 1.5 V and 105 C (288 mV of test split
