@@ -5,6 +5,8 @@ FLEST whole macro at 50 MHz: write 64 words, read them back serpentine
 
 .param vdd=1.8 pattern=0 tm=0
 .option klu
+* bypass skips the idle cells: 21% of a run, figures within 0.2% (README, Run time)
+.option bypass=1
 vmacro vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 vground vss 0 0

@@ -3,9 +3,6 @@ FLEST sense amplifier offset, input-referred, by binary search
 .include ../spice/column_decoder.sp
 
 .param vdd=1.8
-* Bypass moved the offset by 0.04 mV (2%): the input pair sees so small a
-* split that bypass skips it.
-.option bypass=0
 vsupply vdd 0 {vdd}
 vground vss 0 0
 

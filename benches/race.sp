@@ -7,8 +7,6 @@ FLEST wordline enable against the row predecoder, address at the latch's last mo
 .include ../spice/dummy_row.sp
 
 .param vdd=1.8
-* Bypass moved the old row's peak, a fraction of a millivolt, by up to 6%.
-.option bypass=0
 vsupply vdd 0 {vdd}
 vground vss 0 0
 

@@ -182,10 +182,9 @@ verdict is SIGNOFF OPEN.
 
 ## Run time
 
-Every simulation runs on one thread with ngspice's `trtol=1` and device
-bypass (`[spice]` in signoff/flest.toml and signoff/slice.toml); the offset
-bench and the race bench turn bypass off in their decks. A bench idles between cycles with steps
-of up to 1 ns. Each macro run holds about 2.1 GB, so `make test` runs as
+Every simulation runs on one thread with ngspice's `trtol=1` (`[spice]` in
+signoff/flest.toml and signoff/slice.toml), and the macro deck adds device
+bypass. A bench idles between cycles with steps of up to 1 ns. Each macro run holds about 2.1 GB, so `make test` runs as
 many jobs as there are cores or 3 GB blocks of free memory, whichever is
 fewer.
 
@@ -265,8 +264,11 @@ The typical pair ran beside each other and a few short runs, the slow_cold
 pair beside the CI run, so their CPU compares within each pair only.
 
 Bypass moved the offset by 1.6 to 2.2% and the race's peak, a fraction of
-a millivolt, by 1.8 to 5.6%, so those two benches keep it off; it moved no
-other figure by more than 0.4%.
+a millivolt, by 1.8 to 5.6%, and no other figure by more than 0.4%. It saves
+about 21% of a macro run and nothing measurable on the short benches, so
+only the macro deck turns it on. The CI run of commit 37e0df7 had it on in
+every bench but the offset and race benches; the figures in this page from
+that run carry it.
 
 ## Documents
 
