@@ -37,7 +37,10 @@ slice, and come from the clean-clone CI run of commit 37e0df7 (`.ci/run`, 8
 cores, 6 jobs; its own table is `build/signoff/flest/spec/table.md`, and
 each run's log is under `build/signoff/flest/spec/`), which ran ngspice with
 `trtol=1` (Run time). The slice's DRC, LVS and offset are that run's
-`signoff run signoff/slice.toml`.
+`signoff run signoff/slice.toml`. The clean-clone CI run of commit
+fabee27, with bypass in the macro deck alone, gave the same macro figures,
+the short benches' rows within 0.6% (split 235.5 mV, share 53.6% at slow_hot,
+write margin 273 ps, gap slack 52 ps), and the same verdicts.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -202,7 +205,8 @@ fewer.
 The seconds a run are the mean wall time of each bench's runs in the
 clean-clone CI run of commit 37e0df7, one thread each, the runs are those
 that the rows, samples and faults ask for, and the total is their product.
-That run took 6707 s (112 minutes) on 8 cores with 6 jobs. In its first hour
+That run took 6707 s (112 minutes) on 8 cores with 6 jobs; the run of
+commit fabee27, with nothing else on the machine, 4649 s (77 minutes). In its first hour
 up to five runs for the tables below ran beside it, so its first ten macro
 runs took 1603 to 2384 s, and the three that ran alone beside CI's own jobs
 1531 to 1578 s; at those 336 CPU-minutes would go to the macro and 593 to
