@@ -7,11 +7,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 HOME ?= /tmp
 
-.PHONY: all netlists macro energy crossings picture test unit signoff pending clean
+.PHONY: all netlists macro energy crossings picture yield plots bist flow test unit signoff pending clean
 
 all: macro
 
-netlists: $(NETLISTS) spice/array.sp spice/column_array.sp benches/macro_stimulus.sp benches/energy_stimulus.sp
+netlists: $(NETLISTS) spice/array.sp spice/column_array.sp benches/macro_stimulus.sp benches/energy_stimulus.sp \
+          benches/model_read_stimulus.sp
 
 # xschem comments out the top cell's .subckt lines; ngspice needs them.
 build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -24,7 +25,7 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 spice/array.sp spice/column_array.sp: spice/array.py
 	python3 spice/array.py
 
-benches/macro_stimulus.sp benches/energy_stimulus.sp: tools/stimulus.py
+benches/macro_stimulus.sp benches/energy_stimulus.sp benches/model_read_stimulus.sp: tools/stimulus.py
 	python3 tools/stimulus.py
 
 macro: netlists
@@ -32,6 +33,21 @@ macro: netlists
 
 energy: netlists
 	signoff sim signoff/flest.toml energy --corner typ
+
+# the model's read yield from 1.35 to 1.95 V at the slow corners, into doc/
+yield: netlists layout
+	python3 model/yield_sweep.py -j $(JOBS)
+
+# the datasheet's plots, from a fresh column run and the last sign-off run
+plots: netlists layout
+	python3 tools/plots.py
+
+# the March C- controller's benches in Icarus, and its stock flow
+bist:
+	sh rtl/bist.sh
+
+flow:
+	sh flow/run.sh
 
 # the layout's picture in doc/
 picture: layout

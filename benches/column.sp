@@ -35,8 +35,9 @@ xcells bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl vss vdd vss column_array
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
 + pre_n we vss tap_normal tap_test c_norm c_norm_n c_test c_test_n vss write_n ck ck_n q vdd vdd vdd vdd vss sense_slice
 
-* next stage on q
+* next stage on q, as in the macro: a four-unit gate and 10 fF of wire
 xload q qload vdd vss inv4
+cq q vss 10f
 
 * column 0: 0 over 1; column 1: 1 over 0; q starts at 1
 .ic v(xcells.xr15c0.q)=0 v(xcells.xr15c0.qb)={vdd} v(xcells.xr15c1.q)={vdd} v(xcells.xr15c1.qb)=0
@@ -82,7 +83,7 @@ xload q qload vdd vss inv4
 .control
 set num_threads=1
 save clk wl q bl0 blb0 bl1 blb1 xs.dl xs.dlb xs.saen vdd
-+ ck_n xctrl.xchain.ck_late_n xctrl.wl_en xs.sap_n xs.strobe
++ ck_n xctrl.xchain.ck_late_n xctrl.wl_en xs.sap_n xs.strobe dwl
 tran 5p 90n 0 1n
 let half = v(vdd)[0] / 2
 
@@ -119,9 +120,13 @@ meas tran c_clk when v(clk)=$&half rise=1
 meas tran c_ck_n when v(ck_n)=$&half fall=1
 meas tran c_late when v(xctrl.xchain.ck_late_n)=$&half fall=1
 meas tran c_wl_en when v(xctrl.wl_en)=$&half rise=1
+meas tran c_dwl when v(dwl)=$&half rise=1
+meas tran c_dwl3 when v(dwl)=$&half rise=3
 meas tran c_phase_l when v(xs.sap_n)=$&half fall=1
 meas tran c_strobe when v(xs.strobe)=$&half rise=1
 meas tran c_q when v(q)=$&half fall=1
+meas tran c_phase_l2 when v(xs.sap_n)=$&half fall=2
+meas tran c_q2 when v(q)=$&half rise=1
 
 * q at the end of each cycle: 0, 1, 0, 1
 meas tran q1 find v(q) at=29n

@@ -360,3 +360,114 @@ show from the page whether the wordline enable clears the predecoder when
 the address changes at the latch's last moment, or whether a chip enable
 that falls at its setup limit gives a runt gated clock; both belong to the
 setup and hold bench, which is not built yet.
+
+Review of the model and the controller
+--------------------------------------
+
+The real-number model (model/flest_model.sv with its bench
+model/model_bench.py) and the March C- controller (rtl/march_bist.sv with
+its benches in tests/bist/) went to one reviewer who had the specification,
+the plan's sections on ports, timing, benches, model and controller, and
+these files, nothing else. It worked in Icarus with mutants of its own and
+ran no ngspice. The fixes below were made after its report; the model's
+fixes were not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run here
+   * - M1
+     - medium
+     - The read yield took Phi((dV - mu)/sigma) for one data value only, so
+       with a negative mean offset (test split 8 mV, mu -3 mV, sigma
+       2.81 mV) it gave 4.5e-5 failures where the model's own reads of 1
+       failed at 4.6e-2.
+     - Fixed. The margin takes the worse data value, dV - abs(mu).
+     - read_margin_sigma in the model; `make yield` prints it.
+   * - M2
+     - medium
+     - The yield ignored the gap, while a read whose input cannot reach
+       VDSAT/2 within the gap gives an unknown q.
+     - Fixed. The margin also takes off the least resolvable input,
+       VDSAT/2 exp(-gap/tdN).
+     - resolvable_mv in the model; the bench case unresolved_read.
+   * - M3
+     - medium
+     - Sigma from 6 mismatch samples falls below 0.7 of the true sigma in
+       22% of draws, so a 6-sigma margin can read as 8.6 sigma.
+     - Fixed. The bench takes 8 samples and hands the model the 95% upper
+       confidence bound of sigma (chi-square, 7 degrees of freedom); the
+       sample sigma is printed beside it. The locked offset_sigma row holds
+       100 samples at typ.
+     - tests/test_model_bench.py (known spread); the model bench at every
+       corner in CI.
+   * - M4
+     - medium
+     - An unknown tm on a read gave definite wrong data in 1.64 ns, and an
+       unknown cen, wen or address on a write spoiled nothing.
+     - Fixed. An unknown control at a rise makes the access unknown: q
+       goes to x, and the addressed word (every word for an unknown
+       address) becomes x on a possible write.
+     - Run by hand in Icarus on the fixed model; no committed case yet.
+   * - M5
+     - medium
+     - A controller whose compare ignored bit 0 passed the bench.
+     - Fixed. Stuck-at cases now cover each bit alone.
+     - Cases stuck_at_1_bit_0 and stuck_at_0_bit_2; the mutant gives
+       failures = 2.
+   * - M6
+     - medium
+     - A controller whose done rose one cycle early passed, and with a fault
+       on the last read fail rose after done.
+     - Fixed in the bench. It checks that fail is final when done rises,
+       and a case breaks the last read alone.
+     - Case last_read; the mutant gives failures = 1.
+   * - M7
+     - low
+     - A compare that masked an unknown q passed.
+     - Fixed. A case leaves one amplifier unresolved in test mode, and the
+       bench expects fail to go unknown.
+     - Case unresolved_read; the mutant gives failures = 1.
+   * - M8
+     - medium
+     - The model's q started at 0000, which hid a controller whose compare
+       flops had no reset.
+     - Fixed. q starts unknown, as a real output latch does, and the reset
+       bench counts unknown controller outputs only.
+     - tests/bist/reset_tb.sv; the mutant gives unknown_outputs = 8.
+   * - M9
+     - low
+     - The bench accepted a negative test window, a negative output delay,
+       a split that starts before the wordline and figures printed twice.
+     - Fixed. Each derived time must be above zero, each figure printed
+       once, and the test split below the normal one.
+     - tests/test_model_bench.py.
+   * - M10
+     - low
+     - One failed supply left `make yield` with no table at all.
+     - Fixed. The bench prints its parameters before the comparison, and
+       the sweep records a failed supply as such and interpolates across it.
+     - tests/test_yield_sweep.py.
+   * - M11
+     - low
+     - The model's setup and hold were constants, and a change of d inside
+       the window spoiled reads too.
+     - Partly fixed. d counts for writes alone. The window is the
+       datasheet's setup and hold, the limits of the setup_hold rows, not
+       each corner's figure.
+     - The setup_hold rows at every corner.
+
+The reviewer also found sound the element table against March C-, 1280
+accesses a run with no idle cycle, the checkerboard bit a[2] xor a[0] as
+(row + select) mod 2, the compare one period after the macro takes the
+access, start, done and fail behaviour, the model's Phi within 0.4% to 6
+sigma, and the split fit against both windows. March C- on four-equal-bit
+backgrounds cannot see a coupling inside one word, a deceptive
+read-destructive fault or a retention fault; the first is the listed miss
+coupling_in_word. The reviewer did not read the decks behind the model's
+parameters.

@@ -164,6 +164,29 @@ side of each read, and the rest of the row alternates, as in the write and
 disturb benches. With every cell set, bypass moves no column figure by more
 than 0.4%.
 
+Model access short of the transistors
+-------------------------------------
+
+The first cut of the model took the clock-to-wordline delay, the window, the
+gap and the output delay from the column bench alone, and at typical read
+2.33 ns against the whole macro's 2.59 ns, 10.1% short (model bench at typ,
+while designing). Three stages differ between the column bench and the
+macro. The macro's chain starts from the input latches' clock buffers (two
+inv4 loaded by 13 latches); its dummy wordline, which starts the chain,
+rises about 30 ps after the real wordline; and its q carries 10 fF of wire
+that the column bench's q did not, which made the output latch's rising q
+110 ps slower. The model now starts phase S from the dummy wordline, taken
+from the setup_hold deck (which holds the clock buffers and latches), adds
+the chain from the dummy wordline to phase S from the column bench, whose q
+now carries the macro's load, and gives rising and falling q their own
+output delays. It then agreed within 1.7% at typ and 2.1% at slow_cold.
+
+The model bench first ran every deck at 1.8 V whatever the corner, because
+each deck's own default ``.param vdd=1.8`` came after the corner's header,
+and the last ``.param`` wins. It showed as a slow_cold access of 3.14 ns
+against the macro's 5.18 ns. The bench now sets the corner's supply after
+the deck's own parameters.
+
 Open: read energy
 -----------------
 

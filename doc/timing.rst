@@ -52,8 +52,13 @@ keep it low until a row select taken by the latches at their last moment has
 settled, so that a write to row 7 after row 3 never opens row 3.
 
 The dummy row has the same driver, enabled by ``dummy_en``, so the dummy
-wordline rises with the real one (within 45 ps at every corner) but stays
-high until the clock falls. Its eight cells have their supply and bitlines
+wordline rises with the real one (within 45 ps at every corner in the
+column bench) but stays high until the clock falls. Behind the macro's real
+decoder the dummy wordline comes later, 53 to 146 ps after row 7 in the
+setup_hold bench's nominal write (146 ps at slow_cold, with capacitors for
+the slices) and 33 ps after row 15 in a whole-macro read at typ. A later
+dummy wordline lengthens the window, so the split grows and the access
+with it; the model takes phase S from the dummy wordline for that reason. Its eight cells have their supply and bitlines
 on vss, so they carry no current. All 16 of their access channels invert as
 the wordline rises, like the low-side channels of a real row's 16 cells.
 

@@ -31,6 +31,7 @@ ARRAY_PATH = "xflest.xcore.xarray"
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_OUT = ROOT / "benches" / "macro_stimulus.sp"
 ENERGY_OUT = ROOT / "benches" / "energy_stimulus.sp"
+MODEL_OUT = ROOT / "benches" / "model_read_stimulus.sp"
 
 # energy deck: four reads that toggle q, one write, one idle cycle, on an
 # array that already holds pattern 0
@@ -39,6 +40,13 @@ ENERGY_WRITE = 4
 ENERGY_CYCLES = len(ENERGY_READS) + 2
 ENERGY_END = FIRST_RISE + ENERGY_CYCLES * PERIOD
 ENERGY_ARRAY_PATH = "xcore.xarray"
+
+# model's transistor read: reads of the far and near rows in both data and
+# both modes, on an array that holds pattern 0; the first read is not timed
+MODEL_READS = ((61, 0), (60, 0), (0, 0), (60, 1), (0, 1))
+MODEL_CYCLES = len(MODEL_READS)
+MODEL_END = FIRST_RISE + MODEL_CYCLES * PERIOD
+MODEL_ARRAY_PATH = "xflest.xcore.xarray"
 
 
 @dataclass(frozen=True)
@@ -218,13 +226,38 @@ def energy_points(pin):
     return input_points(pin, energy_pin_levels(pin), ENERGY_CYCLES, ENERGY_END)
 
 
-def written_state():
+def model_pin_levels(pin):
+    """Level of a pin before the model read's first cycle and then in each cycle."""
+    levels = []
+    for address, test in MODEL_READS:
+        if pin == "cen":
+            levels.append("0")
+        elif pin == "wen":
+            levels.append("{vdd}")
+        elif pin == "tm":
+            levels.append("{vdd}" if test else "0")
+        elif pin in ADDRESS_PINS:
+            bit = 5 - ADDRESS_PINS.index(pin)
+            levels.append("{vdd}" if (address >> bit) & 1 else "0")
+        else:
+            levels.append("0")
+    idle = "{vdd}" if pin in ("cen", "wen") else levels[0]
+    return [idle] + levels
+
+
+def model_points(pin):
+    if pin == "clk":
+        return clock_points(MODEL_CYCLES)
+    return input_points(pin, model_pin_levels(pin), MODEL_CYCLES, MODEL_END)
+
+
+def written_state(array_path=ENERGY_ARRAY_PATH):
     """Pairs (node, level) of an array that holds what pattern 0 writes."""
     entries = []
     for row in range(ROWS):
         for column in range(COLUMNS):
             value = cell_value(0, row, column)
-            cell = f"{ENERGY_ARRAY_PATH}.xr{row}c{column}"
+            cell = f"{array_path}.xr{row}c{column}"
             entries.append((f"{cell}.q", "{vdd}" if value else "0"))
             entries.append((f"{cell}.qb", "0" if value else "{vdd}"))
     return entries
@@ -246,6 +279,11 @@ def render_energy():
     return deck_text(sources, "array holds pattern 0", written_state())
 
 
+def render_model():
+    sources = [pwl_line(pin, model_points(pin)) for pin in INPUT_PINS]
+    return deck_text(sources, "array holds pattern 0", written_state(MODEL_ARRAY_PATH))
+
+
 def render():
     sources = [pwl_line("clk", clock_points())]
     sources += [pwl_line(pin, input_points(pin)) for pin in INPUT_PINS[1:]]
@@ -256,10 +294,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT)
     parser.add_argument("--energy-out", type=Path, default=ENERGY_OUT)
+    parser.add_argument("--model-out", type=Path, default=MODEL_OUT)
     arguments = parser.parse_args(argv)
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(render())
     arguments.energy_out.write_text(render_energy())
+    arguments.model_out.write_text(render_model())
 
 
 if __name__ == "__main__":
