@@ -14,6 +14,8 @@ STEP = 0.05
 PARAMETERS = ("dummy_wordline_ns", "chain_ns", "test_chain_ns", "phase_s_ns", "test_phase_s_ns",
               "output_rise_ns", "output_fall_ns", "slew_mv_per_ns", "split_delay_ns", "gap_ns", "tdn_ns",
               "vdsat_mv", "offset_mean_mv", "offset_sigma_mv")
+LINEAR = ("offset_mean_mv", "split_delay_ns")
+WINDOWS = ("phase_s_ns", "test_phase_s_ns")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 TABLE = ROOT / "doc" / "yield.csv"
 PICTURE = ROOT / "doc" / "yield.png"
@@ -62,7 +64,14 @@ def collect(out):
 
 
 def interpolate(points, corner, vdd):
-    """Parameters at vdd, linear between the nearest simulated supplies around it that gave them."""
+    """Parameters at vdd between the nearest simulated supplies around it that gave them.
+
+    Times, slew and sigma move by factors with the supply, so they go linearly
+    in their logarithm, and each window goes so less the split's delay, which
+    goes linearly with the offset mean. The split, slew times that difference,
+    then stays between its values at the two supplies, where straight lines
+    in each parameter would overshoot both.
+    """
     good = [value for value in SIMULATED if points[(corner, value)] is not None]
     below = [value for value in good if value <= vdd + 1e-9]
     above = [value for value in good if value >= vdd - 1e-9]
@@ -72,7 +81,23 @@ def interpolate(points, corner, vdd):
     if above[0] == below[-1]:
         return {name: low[name] for name in PARAMETERS}
     share = (vdd - below[-1]) / (above[0] - below[-1])
-    return {name: low[name] + share * (high[name] - low[name]) for name in PARAMETERS}
+    linear = lambda first, second: first + share * (second - first)
+
+    def geometric(first, second, name):
+        if first <= 0 or second <= 0:
+            raise SweepError(f"{corner}: {name} is not above zero near {vdd} V")
+        return first * (second / first) ** share
+
+    result = {}
+    for name in PARAMETERS:
+        if name in LINEAR:
+            result[name] = linear(low[name], high[name])
+        elif name not in WINDOWS:
+            result[name] = geometric(low[name], high[name], name)
+    for name in WINDOWS:
+        grown = geometric(low[name] - low["split_delay_ns"], high[name] - high["split_delay_ns"], name)
+        result[name] = result["split_delay_ns"] + grown
+    return result
 
 
 def model_yield(parameters, folder):
@@ -147,7 +172,7 @@ def draw(rows, path):
     axes.axhline(6.0, color="grey", linewidth=0.8)
     axes.text(1.36, 7.0, "6 sigma", color="grey", fontsize=8)
     axes.set_xlabel("vdd (V)")
-    axes.set_ylabel("(dV - mu) / sigma")
+    axes.set_ylabel("(dV - abs(mu) - e) / sigma")
     axes.set_title("Model read margin at phase S, sense nodes", fontsize=10)
     axes.set_ylim(bottom=0)
     axes.grid(True, linewidth=0.3)
