@@ -1,31 +1,11 @@
 FLEST setup and hold of the address, data and write enable at the input latches
-* One clock rise, its source at 2.2 ns. The new inputs are row 7 (a5..a2 =
-* 0111), column select 2 (a1 a0 = 10), data 1010 and a write (wen low); the
-* old ones are row 3 (a4 low), select 1 (a1 a0 = 01), data 0101 and a read.
-* A setup search starts its group at the old value and moves it to the new
-* one before the rise; a hold search starts it at the new value and moves
-* it back to the old one after the rise; the other groups hold their new
-* values from the operating point on. A run passes when, through the
-* accessed wordline's end:
-* - no wordline but row 7 goes above 10% of vdd;
-* - row 7 rises once, falls once, and is above 90% over the nominal write's
-*   pulse less 50 ps at each end;
-* - from row 7's 10% rise in the nominal write to its mux end, select 2 is
-*   above 90% (sel_n2 below 10%) and selects 0, 1 and 3 are below 10%
-*   (sel_n above 90%); they stay so to the end of the run;
-* - each latched value of a moving input (d3_l..d0_l, read and write, both
-*   outputs of the a4, a1 and a0 latches) is within 10% of vdd of its new
-*   rail throughout, but a setup search's group instead crosses 50% once,
-*   is past it from the wordline enable's rise on, and ends within 10%.
-* Figures are from the clk pin's 50% rise to the group's pins' 50%
-* crossings in the last passing run: setup_*_ps before the rise, hold_*_ps
-* after it, negative where the group may move before the rise (a negative
-* hold is printed as it is, not as 0). search_open counts searches whose
-* range did not hold the limit; it must be 0. Resolution 2.9 ps.
-* The macro's clock buffers, all 13 input latches, the timing chain, the
-* dummy row, the row decoder with its 16 wordline drivers and the column
-* decoder are here as in spice/flest.sp; the array and the four sense
-* slices are left out, and capacitors stand for their loads.
+* A write to row 7, select 2, data 1010 follows a read of row 3, select 1,
+* data 0101. A run passes when no other wordline passes 10% of vdd, row 7
+* holds above 90% over its nominal pulse, select 2 alone is on from the
+* wordline's rise to the mux end, and each latched value stays within 10% of
+* its new rail. Times run from the clk pin's 50% rise to the group's 50%
+* crossings; a negative hold means the group may move before the rise.
+* The array and the sense slices are capacitors here.
 .include ../spice/row_decoder.sp
 .include ../spice/column_decoder.sp
 .include ../spice/timing_chain.sp
