@@ -13,7 +13,7 @@ Every figure here says where it comes from: *model* (the real-number model,
 model/flest_model.sv), *schematic* (ngspice on the transistor netlists) or
 *extracted* (ngspice with the drawn sense slice's extraction, capacitance
 only). Each names its run. "The CI run" is the clean-clone ``.ci/run`` of
-commit CI_COMMIT.
+commit d5b1281, whose tables are under ``build/signoff/flest/spec/``.
 
 Ports
 -----
@@ -76,7 +76,7 @@ A read and a write, one clock each::
    q    ============ held through the write =================
 
 The inputs are taken at the clock's rise. The wordline of the addressed row
-rises with the dummy wordline about one nanosecond later, phase S fires a
+rises with the dummy wordline 0.7 to 1.6 ns later, phase S fires a
 window after it, phase L a gap after phase S, and q follows the output
 latch's strobe. The wordline ends two gates after phase S, and everything
 resets while the clock is low.
@@ -86,12 +86,107 @@ Setup and hold at the input latches, measured by the setup_hold bench
 datasheet's limits are the rows' limits in signoff/flest.toml, and the
 controller's flow takes them as its output constraints:
 
-SETUP_HOLD_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Setup limit (ps)
+     - Setup, worst (ps)
+     - Hold limit (ps)
+     - Hold, worst (ps)
+   * - a[5:0] (row 3 to row 7, select 1 to 2, before a write)
+     - 250
+     - 101 (slow_cold)
+     - 100
+     - 10 (disturb_hot)
+   * - d[3:0]
+     - 250
+     - 78 (slow_cold)
+     - 100
+     - 2 (disturb_hot)
+   * - wen
+     - 250
+     - 107 (slow_cold)
+     - 100
+     - 2 (disturb_hot)
+
+By corner, schematic (the bench holds no slice), setup then hold in ps, a
+negative hold meaning that the input may move before the rise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a setup, hold
+     - d setup, hold
+     - wen setup, hold
+   * - typ
+     - 27, 8
+     - 24, 0
+     - 56, -4
+   * - slow_cold
+     - 101, -22
+     - 78, -36
+     - 107, -46
+   * - slow_hot
+     - 65, -4
+     - 50, -18
+     - 93, -27
+   * - write_cold
+     - 64, -8
+     - 44, -13
+     - 83, -26
+   * - disturb_hot
+     - 18, 10
+     - 15, 2
+     - 48, 2
+
+cen and tm share the latch and clock of wen; the bench does not search
+them apart. The wen setup is the largest because its latch drives the
+chain's mode gates and the slices' selectors.
 
 Read access, clk rise to q, whole macro on transistors, slice extracted, CI
-run (worst read of each run, both patterns):
+run (worst read of each run, both patterns; the plot is ``make plots``
+reading that run):
 
-ACCESS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature
+     - Access, extracted (ns)
+     - Model (ns)
+     - Model against a transistor read
+   * - typ
+     - tt, 1.8 V, 27 C
+     - 2.59
+     - 2.55
+     - 1.7%
+   * - slow_cold
+     - ss, 1.5 V, -40 C
+     - 5.18
+     - 5.08
+     - 2.1%
+   * - slow_hot
+     - ss, 1.5 V, 105 C
+     - 4.45
+     - 4.39
+     - 1.6%
+   * - write_cold
+     - fs, 1.5 V, -40 C
+     - 3.97
+     - 3.90
+     - 2.1%
+   * - disturb_hot
+     - sf, 1.95 V, 105 C
+     - 2.31
+     - 2.28
+     - 1.5%
+
+The model column is the model's worst normal read in the model bench, and
+the last column the row model_access (the largest error over four reads of
+both data in both modes against the same reads on transistors). The
+specification's limit is 6 ns at slow, 1.5 V, both ends.
 
 .. image:: access_by_corner.png
 
@@ -100,13 +195,90 @@ The read budget, stage by stage, is in the README (Read timing budget).
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - From
+     - Where
+   * - Supply
+     - 1.5 to 1.95 V
+     -
+     - range of the corners
+   * - Temperature
+     - -40 to 105 C
+     -
+     - range of the corners
+   * - Clock
+     - 50 MHz, high phase 10 ns
+     -
+     - every macro run
+   * - Bit errors, checkerboard and inverse, 64 words
+     - 0
+     - extracted
+     - all five corners
+   * - Bit errors, address bits as data; test mode
+     - 0; 0
+     - extracted
+     - typ
+   * - Read access, clk to q
+     - 5.18 ns at most (limit 6 ns)
+     - extracted
+     - slow_cold; 4.45 ns at slow_hot
+   * - Sense amplifier offset sigma, untrimmed, 100 samples
+     - 2.81 mV (limit 10 mV)
+     - extracted
+     - typ, 1.5 V
+   * - Failed reads, critical column, 100 samples
+     - 0
+     - extracted
+     - slow_cold and slow_hot at 1.5 V, and at 1.35 V
+   * - Bitline split at phase S, normal mode
+     - 235 mV at least (limit 100 mV)
+     - extracted
+     - slow_hot; 648 mV at slow_cold
+   * - Test-mode split as a share of the normal split
+     - 49.6 to 53.6% (limits 40 to 60%)
+     - extracted
+     - every corner
+   * - Write margin, storage node trip before the wordline falls
+     - 273 ps at least; 704 ps over 100 samples
+     - extracted
+     - disturb_hot; write_cold
+   * - Cells flipped by reads and half-selects, 100 samples
+     - 0
+     - extracted
+     - disturb_hot
+   * - Gap slack, phase S to phase L less the need at dV0
+     - 52 ps at least
+     - extracted
+     - disturb_hot
+   * - Old row's wordline when the address moves at the last moment
+     - 0.029% of vdd at most
+     - schematic
+     - every corner
+   * - Read energy an access
+     - 6.56 pJ (limit 3 pJ, not met)
+     - extracted
+     - typ
+   * - Write cycle; clocked idle cycle
+     - 5.01 pJ; 0.11 pJ
+     - extracted
+     - typ, energy bench on commit 37e0df7
+   * - Model access against transistors
+     - 2.1% at most (limit 10%)
+     - model
+     - every corner
+
+Every figure but the last two energy lines is from the CI run.
 
 Read energy is the mean supply energy of the reads in a whole-macro run at
 typical. Its budget by block is in the README (Read energy).
 
 One read of the critical column (its far cell, behind the 4:1 mux) in both
-modes at slow_hot, slice extracted, made by ``make plots``:
+modes at slow_hot, slice extracted, made by ``make plots`` on the design of
+commit d5b1281:
 
 .. image:: read_waveforms.png
 
@@ -123,7 +295,15 @@ around a point for the 0.05 V steps, and writes doc/yield.csv and this plot:
 
 .. image:: yield.png
 
-YIELD_TEXT
+At both slow corners the margin stays above 13 sigma in test mode and 36
+sigma in normal mode over the whole supply range, so the model's read yield
+of one amplifier rounds to 1 (doc/yield.csv; the model bench's runs were
+made on commit ade48a4 by ``make yield``, and the table and plot by the
+sweep of commit 0ef72d9 reading those runs). The margin takes each
+corner's offset sigma as the 95% upper confidence bound of 8 mismatch
+samples, about 1.8 times their own sigma, so it understates the margin that
+the 100-sample offset row (2.81 mV) would give. The model's access at the ten simulated points agreed with the transistor
+read within 1.4 to 2.1%.
 
 Test mode
 ---------
@@ -150,11 +330,56 @@ at each slow corner in the CI run (``python3 tools/screen.py``). A sample is
 rejected when a test-mode read fails at 1.5 V and is bad when a normal read
 fails at 1.35 V, on the same mismatch draw:
 
-SCREEN_TABLE
+.. list-table::
+   :header-rows: 1
 
-SCREEN_TEXT
+   * - Corner
+     - Samples
+     - Pass both
+     - Fail both
+     - Escapes
+     - Overkill
+     - Least test split, 1.5 V
+     - Least normal split, 1.35 V
+   * - slow_cold
+     - 100
+     - 100
+     - 0
+     - 0
+     - 0
+     - 143.2 mV
+     - 234.9 mV
+   * - slow_hot
+     - 100
+     - 100
+     - 0
+     - 0
+     - 0
+     - 73.2 mV
+     - 163.2 mV
+
+The splits are on the sense nodes, the least of both data.
+
+Escapes and overkill are both zero, and so is every other count: no sample
+failed in either mode, so these 200 samples cannot show how sharp the
+screen is. They show that the least test-mode split at 1.5 V, 73 mV at
+slow_hot, is still 26 offset sigma from zero.
 
 Known limits
 ------------
 
-LIMITS_TEXT
+- Read energy is 6.56 pJ an access at typical against the specification's
+  3 pJ (signoff/pending holds it after three recorded attempts).
+- Only the sense slice is drawn. The array, decoders and timing chain are
+  simulated from their schematics with estimated wire loads.
+- The chain's gap is shorter than the specification's formula at most
+  corners; the row gap_slack holds it against the simulated regeneration
+  need instead (review point V4).
+- No row holds the test-mode share on the sense nodes, only on the bitlines
+  (review point V2).
+- March C- on backgrounds of four equal bits cannot find a coupling between
+  two bits of one word, a deceptive read-destructive fault or a retention
+  fault.
+- The model's setup and hold are the datasheet's limits at every corner,
+  and its offset is drawn once a simulation, one value for each amplifier.
+- q is unknown from power-up until the first read.

@@ -305,11 +305,11 @@ decks of its own with assumed sizes.
        slow_cold against 235 mV at slow_hot, slice extracted, CI run of
        commit 37e0df7), so a cold
        screen passes parts that can fail in the field.
-     - Open. The test-mode procedure runs the screen at 1.5 V and the
-       hottest temperature the tester reaches; it goes into the datasheet.
-     - Not run yet. The datasheet's screen figures (test reads failing at
-       1.5 V against normal reads failing at 1.35 V on the same samples)
-       come with the model.
+     - The datasheet's test-mode procedure runs the screen at 1.5 V and the
+       hottest temperature that the tester reaches, and says why.
+     - doc/datasheet.rst, Test mode, with its screen figures (test reads
+       failing at 1.5 V against normal reads failing at 1.35 V on the same
+       samples, ``tools/screen.py`` on the CI run).
    * - V2
      - minor
      - On the sense nodes the share is 39 to 66% over the corners and

@@ -21,11 +21,11 @@ class PlotError(Exception):
 def column_waveforms():
     """Rerun the column deck that signoff wrote, with its waveforms written out."""
     subprocess.run(["signoff", "sim", "signoff/flest.toml", "column", "--corner", READ_CORNER,
-                    "--out", str(READ_OUT)], cwd=ROOT, check=True)
-    runs = sorted(READ_OUT.glob(f"spec/column/{READ_CORNER}*/run.sp"))
-    if not runs:
-        raise PlotError(f"no column run under {READ_OUT}")
-    folder = runs[0].parent
+                    "--samples", "0", "-j", "1", "--out", str(READ_OUT)], cwd=ROOT, check=True)
+    folder = READ_OUT / "spec" / "column" / READ_CORNER
+    runs = [folder / "run.sp"]
+    if not runs[0].is_file():
+        raise PlotError(f"no nominal column run at {folder}")
     text = runs[0].read_text()
     traces = " ".join(TRACES)
     text, count = re.subn(r"^(tran .*)$", rf"\1\nwrdata read.dat {traces}", text, count=1, flags=re.M)

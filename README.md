@@ -27,20 +27,26 @@ Magic script `layout/sense_slice.tcl`.
        phase L and strobe drivers, sense latch, output latch ──► q[3:0]              16 x 16 array
 ```
 
-doc/timing.rst describes the timing, and doc/sense_slice_layout.png shows
-the drawn slice.
+doc/timing.rst describes the timing, doc/datasheet.rst is the datasheet,
+and doc/sense_slice_layout.png shows the drawn slice.
+
+A timed real-number model (model/flest_model.sv) stands for the macro in
+logic simulation. Its bench runs the column, setup and hold, gap and offset
+decks at each corner, derives the model's parameters from them, and holds
+its access time against a short transistor read of the whole macro. The
+March C- self-test controller (rtl/march_bist.sv) runs over the model in
+Icarus and goes through the stock OpenROAD flow to sky130_fd_sc_hd.
 
 ## Results
 
 The figures below carry the slice's extraction wherever a bench holds the
-slice, and come from the clean-clone CI run of commit 37e0df7 (`.ci/run`, 8
-cores, 6 jobs; its own table is `build/signoff/flest/spec/table.md`, and
-each run's log is under `build/signoff/flest/spec/`), which ran ngspice with
-`trtol=1` (Run time). The slice's DRC, LVS and offset are that run's
-`signoff run signoff/slice.toml`. The clean-clone CI run of commit
-fabee27, with bypass in the macro deck alone, gave the same macro figures,
-the short benches' rows within 0.6% (split 235.5 mV, share 53.6% at slow_hot,
-write margin 273 ps, gap slack 52 ps), and the same verdicts.
+slice, and come from the clean-clone CI run of commit d5b1281 (`.ci/run`
+with an empty HOME, 8 cores, 6 jobs; its own table is
+`build/signoff/flest/spec/table.md`, and each run's log is under
+`build/signoff/flest/spec/`), which ran ngspice with `trtol=1` (Run time).
+The slice's DRC, LVS and offset are that run's `signoff run
+signoff/slice.toml`. The macro's figures are equal to those of the CI runs
+of commits 37e0df7 and fabee27.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -51,22 +57,28 @@ write margin 273 ps, gap slack 52 ps), and the same verdicts.
 | column_reads | 0 failed reads | 0 | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
 | column_reads_1v35 (stretch) | 0 failed reads | 0 | slow_cold and slow_hot at 1.35 V, 100 samples each |
 | split | at least 100 mV | 235 mV | slow_hot, nominal (typ 316 mV) |
-| test_split_share | 40 to 60% | 49.8 to 53.8% | every corner, nominal (49.4 to 54.1% with both crossings) |
+| test_split_share | 40 to 60% | 49.6 to 53.6% | every corner, nominal (49.4 to 54.1% with both crossings, commit 37e0df7) |
 | test_reads | 0 failed reads | 0 | every corner, nominal, both data |
 | read_energy | at most 3.0 pJ | 6.56 pJ, pending | typ, pattern 0 |
 | address_pass | 0 bit errors | 0 | typ, pattern 2 |
 | test_mode_pass | 0 bit errors | 0 | typ, patterns 0 and 1, tm 1 |
 | old_row_peak | at most 10% of vdd | 0.03% | every corner, nominal, 20 ps before the latch's last moment |
-| write_margin | at least 0 ps | 271 ps | disturb_hot, both modes, nominal |
+| write_margin | at least 0 ps | 273 ps | disturb_hot, both modes, nominal |
 | write_mismatch | at least 0 ps | 704 ps | write_cold, 100 samples |
 | disturb_mismatch | 0 flipped cells | 0 | disturb_hot, 100 samples |
 | gap_slack | at least 0 ps | 52 ps of a 306 ps gap | disturb_hot, nominal |
+| model_access | at most 10% | 2.14% | slow_cold (1.46 to 2.14% over the five corners), model against a five-read transistor run of the whole macro |
+| setup_address, setup_data, setup_wen | at most 250 ps | 101, 78, 107 ps | slow_cold, schematic |
+| hold_address, hold_data, hold_wen | at most 100 ps | 10, 2, 2 ps | disturb_hot, schematic |
+| bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0, 0 | March C- over the model in Icarus, both modes, 11 fault cases (one listed miss) |
+| bist_setup_slack, bist_hold_slack | at least 0 ns | 12.09, 0.18 ns | stock flow, slow and fast sky130_fd_sc_hd corners, 5% derate |
+| bist_route | 0 violations | 0 | stock flow, 77 by 77 um die |
 | slice drc, lvs | clean | clean | `signoff run signoff/slice.toml`, 11.2 by 64.6 um |
 
-The rows that are not met, and the parts not built yet, are listed in
-`signoff/pending`, which `make test` prints. The model, the March C-
-controller, setup and hold, and the planted model and logic faults are not
-built yet.
+The rows that are not met are listed in `signoff/pending`, which `make
+test` prints: read_energy, the CI budget, the listed miss among the
+planted faults (phase_l_on_phase_s) and the listed miss among the
+controller's cases (coupling_in_word).
 
 ## Read timing budget
 
@@ -174,12 +186,21 @@ Two commands set everything up:
 | `make` | netlists the cells and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not |
 | `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending` |
 
-`make energy`, `make crossings` and `make picture` run the energy bench, the crossings and the layout's picture.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make yield` | runs the model bench at slow_cold and slow_hot at 1.35 to 1.95 V and writes the model's read yield to doc/yield.csv and doc/yield.png |
+| `make plots` | reruns the column bench at slow_hot for doc/read_waveforms.png, and draws doc/access_by_corner.png from the last `make test` |
+| `make bist`, `make flow` | the controller's Icarus benches, and its stock flow |
+| `make energy`, `make crossings`, `make picture` | the energy bench, the crossings, and the layout's picture |
 `.ci/run` installs what it uses and calls `make test`.
 
 The project needs these tools on PATH: `signoff` (the sign-off command),
-ngspice 45, xschem, Magic, GNU make and Python 3 with pytest, and the sky130A
-kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
+ngspice 45, xschem, Magic, Icarus Verilog 13, Yosys, OpenROAD, GNU make and
+Python 3 with pytest, the sky130A kit under `$PDK_ROOT` and the stock
+OpenROAD flow under `$FLOW_HOME`. `make yield` and `make plots` also need
+matplotlib (`python3 -m pip install matplotlib`), which CI does not use. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the
 verdict is SIGNOFF OPEN.
 
@@ -193,28 +214,37 @@ fewer.
 
 | Bench | Seconds a run | Runs in CI | CPU-minutes |
 |---|---|---|---|
-| macro (13 row runs) | 1882 | 13 | 408 |
-| column (5 corners, 400 mismatch samples, 15 for three faults) | 20.6 | 420 | 144 |
-| write (5 corners, 100 samples) | 20.3 | 105 | 36 |
-| disturb (100 samples) | 26.7 | 100 | 45 |
-| offset (100 samples here, 100 in the slice's configuration) | 6.8 | 200 | 23 |
-| gap (5 corners, 5 for the phase-L fault) | 11.2 | 10 | 2 |
-| race (5 corners) | 86 | 5 | 7 |
-| total | | 853 | 665 |
+| macro (13 row runs) | 1739 | 13 | 377 |
+| column (5 corners, 400 mismatch samples, 15 for three faults) | 24.5 | 420 | 172 |
+| write (5 corners, 100 samples) | 24.5 | 105 | 43 |
+| disturb (100 samples) | 30.9 | 100 | 51 |
+| offset (100 samples here, 100 in the slice's configuration) | 6.5 | 200 | 22 |
+| model (5 corners, 5 for the model fault) | 186 | 10 | 31 |
+| setup_hold (5 corners) | 78 | 5 | 7 |
+| race (5 corners) | 72 | 5 | 6 |
+| gap (5 corners, 5 for the phase-L fault) | 11.6 | 10 | 2 |
+| flow (stock flow, once) | 156 | 1 | 3 |
+| bist (once, and once for the logic fault) | 3.1 | 2 | 0.1 |
+| total | | 871 | 714 |
 
 The seconds a run are the mean wall time of each bench's runs in the
-clean-clone CI run of commit 37e0df7, one thread each, the runs are those
-that the rows, samples and faults ask for, and the total is their product.
-That run took 6707 s (112 minutes) on 8 cores with 6 jobs; the run of
-commit fabee27, with nothing else on the machine, 4649 s (77 minutes). In its first hour
-up to five runs for the tables below ran beside it, so its first ten macro
-runs took 1603 to 2384 s, and the three that ran alone beside CI's own jobs
-1531 to 1578 s; at those 336 CPU-minutes would go to the macro and 593 to
-the whole.
+clean-clone CI run of commit d5b1281, one thread each (the flow's OpenROAD
+steps use every core for a few seconds), the runs are those that the rows,
+samples and faults ask for, and the total is their product. For its first
+ten minutes a 100-sample column sweep ran beside it by mistake, which slowed
+the eight macro runs that started then: the macro's runs took 1467 to
+2066 s, where the CI run of commit fabee27, alone on the machine, took 1531
+to 1578 s. The model bench spends 79 to 122 s of its 175 to 216 s in its five-read
+transistor run of the whole macro, 61 s in its eight offset samples and
+about 35 s in the column, setup_hold and gap decks (typ and slow_cold).
+That run took 6892 s (115 minutes) on 8 cores with 6 jobs: 5861 s for the
+rows, 915 s for the faults and the rest for the slice's configuration.
 
 CI is far over the 250 CPU-minutes that a 2-core machine can spend within
-CI's 120 minutes, and over the 45 minutes on 8 cores. This is not met.
-Three attempts are recorded:
+CI's 120 minutes, and over the 45 minutes on 8 cores. This is not met, and
+signoff/pending lists it (ci_cpu_budget). Three attempts are recorded, and
+the parts added since (the model, the controller and setup and hold) cost
+49 CPU-minutes more:
 
 | Attempt | Change | CI CPU-minutes |
 |---|---|---|
@@ -222,6 +252,7 @@ Three attempts are recorded:
 | 1 | simulator levers alone (device bypass, a 1 ns step, trtol 14), each run with and without on commit 84bb66d; none kept, because each moved a figure by more than 1% | 511 |
 | 2 | `trtol=1`, which the figures' accuracy needs (doc/failures.rst, Step control that did not control), with device bypass and a 1 ns idle step, faults still on the macro (from the per-run figures) | 754 |
 | 3 | the decoder and layout faults aimed at the column bench (rows split and test_reads) in place of three macro runs | 665 |
+| after 3 | the model, its fault, the controller, its flow and setup and hold added (CI run of commit d5b1281) | 714 |
 
 The second attempt found why the first failed: with the default step
 control the figures moved by up to 20% with any setting, so no lever could
@@ -276,6 +307,7 @@ that run carry it.
 
 ## Documents
 
+- `doc/datasheet.rst`: ports, timing, setup and hold, electrical figures, read yield and the test-mode procedure
 - `doc/timing.rst`: the read and write timing, with its figures per corner
 - `doc/design_review.rst`: the review findings and the run that answers each
 - `doc/failures.rst`: design failures met on the way, with cause and fix
