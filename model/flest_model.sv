@@ -96,19 +96,11 @@ module flest_model (
     return (value ? split_mv(test) : -split_mv(test)) + offset_mv[bit_index];
   endfunction
 
-  // time that the NMOS pair needs to bring the input up to VDSAT
-  function automatic real regeneration_ns(input real input_mv);
-    real magnitude;
-    magnitude = input_mv < 0.0 ? -input_mv : input_mv;
-    if (magnitude >= vdsat_mv / 2.0) return 0.0;
-    if (magnitude <= 0.0) return 1.0e9;
-    return tdn_ns * $ln(vdsat_mv / (2.0 * magnitude));
-  endfunction
-
+  // an input under the resolvable one leaves the latch undecided at phase L
   function automatic logic sensed_bit(input int unsigned bit_index, input logic value, input logic test);
     real input_mv;
     input_mv = latch_input_mv(bit_index, value, test);
-    if (value === 1'bx || regeneration_ns(input_mv) > gap_ns) return 1'bx;
+    if (value === 1'bx || (input_mv < 0.0 ? -input_mv : input_mv) <= resolvable_mv()) return 1'bx;
     return input_mv > 0.0;
   endfunction
 

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import stimulus  # noqa: E402
+from macro_measure import crossings  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
@@ -103,9 +104,9 @@ def mismatch_header(header_text, seed):
     return text
 
 
-def run_deck(folder, name, deck, header_text, netlist_text, params=(), printed=True):
+def run_deck(folder, name, deck, header_text, netlist_text, vdd, params=(), printed=True):
     # the deck's own default supply would otherwise win over the corner's
-    params = (("vdd", os.environ["SIGNOFF_VDD"]),) + tuple(params)
+    params = (("vdd", vdd),) + tuple(params)
     source = folder / f"{name}.sp"
     source.write_text(deck_text(deck, header_text, netlist_text, params))
     log = folder / f"{name}.log"
@@ -229,19 +230,6 @@ def read_dat(path):
     return rows
 
 
-def crossings(times, values, threshold, rising=None):
-    """Times where values cross threshold, interpolated; rising picks one direction."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1] - threshold, values[index] - threshold
-        up = before < 0 <= after
-        down = before >= 0 > after
-        if (up and rising is not False) or (down and rising is not True):
-            share = before / (before - after)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
 def transistor_accesses(rows, cycles):
     """Worst q edge after each clk rise, in ns, for the reads whose data changes q."""
     times = [row[0] for row in rows]
@@ -249,10 +237,10 @@ def transistor_accesses(rows, cycles):
     vdd = column(11)[len(rows) // 2]
     if vdd <= 0:
         raise BenchError("supply reads zero")
-    rises = crossings(times, column(1), vdd / 2, rising=True)
+    rises = [time for time, rising in crossings(times, column(1), vdd / 2) if rising]
     if len(rises) < cycles:
         raise BenchError(f"{len(rises)} clock rises, expected {cycles}")
-    edges = [crossings(times, column(3 + 2 * bit), vdd / 2) for bit in range(4)]
+    edges = [[time for time, _ in crossings(times, column(3 + 2 * bit), vdd / 2)] for bit in range(4)]
     accesses = {}
     for cycle, rise in enumerate(rises[:cycles]):
         stop = rise + stimulus.PERIOD
@@ -329,7 +317,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-        os.environ["SIGNOFF_VDD"]
+        vdd = os.environ["SIGNOFF_VDD"]
     except KeyError as missing:
         print(f"model_bench: {missing} is not set", file=sys.stderr)
         return 2
@@ -340,14 +328,14 @@ def main():
 
     try:
         benches = ROOT / "benches"
-        column = run_deck(folder, "column", benches / "column.sp", header_text, netlist_text)
-        front = run_deck(folder, "front", benches / "setup_hold.sp", header_text, netlist_text,
+        column = run_deck(folder, "column", benches / "column.sp", header_text, netlist_text, vdd)
+        front = run_deck(folder, "front", benches / "setup_hold.sp", header_text, netlist_text, vdd,
                          params=(("search", 0),))
-        gap = run_deck(folder, "gap", benches / "gap.sp", header_text, netlist_text)
+        gap = run_deck(folder, "gap", benches / "gap.sp", header_text, netlist_text, vdd)
         offsets = []
         for seed in range(1, OFFSET_SAMPLES + 1):
             values = run_deck(folder, f"offset{seed}", benches / "offset.sp",
-                              mismatch_header(header_text, seed), netlist_text)
+                              mismatch_header(header_text, seed), netlist_text, vdd)
             offsets.append(single(values, "offset_mv", "offset"))
 
         parameters = column_parameters(column)
@@ -359,7 +347,7 @@ def main():
         model = run_model(folder, {name: value for name, value in parameters.items()
                                    if name != "offset_sample_sigma_mv"})
 
-        run_deck(folder, "model_read", benches / "model_read.sp", header_text, netlist_text,
+        run_deck(folder, "model_read", benches / "model_read.sp", header_text, netlist_text, vdd,
                  printed=False)
         rows = read_dat(folder / "model_read.dat")
         transistor = transistor_accesses(rows, stimulus.MODEL_CYCLES)

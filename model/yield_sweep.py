@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from model_bench import BenchError, figures  # noqa: E402
 CORNERS = ("slow_cold", "slow_hot")
 SIMULATED = (1.35, 1.5, 1.65, 1.8, 1.95)
 STEP = 0.05
@@ -16,7 +18,6 @@ PARAMETERS = ("dummy_wordline_ns", "chain_ns", "test_chain_ns", "phase_s_ns", "t
               "vdsat_mv", "offset_mean_mv", "offset_sigma_mv")
 LINEAR = ("offset_mean_mv", "split_delay_ns")
 WINDOWS = ("phase_s_ns", "test_phase_s_ns")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 TABLE = ROOT / "doc" / "yield.csv"
 PICTURE = ROOT / "doc" / "yield.png"
 
@@ -33,15 +34,6 @@ def simulate(out, jobs):
     subprocess.run(command, cwd=ROOT, check=False)
 
 
-def read_figures(log):
-    values = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
 def collect(out):
     """Parameters of every simulated point, keyed by (corner, vdd); a point that gave none is None."""
     points = {(corner, vdd): None for corner in CORNERS for vdd in SIMULATED}
@@ -54,7 +46,10 @@ def collect(out):
         vdd_match = re.search(r"^\.param vdd=([0-9.]+)", text, re.M)
         if corner not in CORNERS or not vdd_match:
             raise SweepError(f"{log.parent}: cannot tell corner and supply")
-        values = read_figures(log)
+        try:
+            values = {name: printed[-1] for name, printed in figures(log.read_text(), log.name).items()}
+        except BenchError:
+            values = {}
         if all(name in values for name in PARAMETERS):
             values.setdefault("access_error_pct", None)
             points[(corner, round(float(vdd_match.group(1)), 3))] = values

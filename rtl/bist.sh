@@ -14,7 +14,7 @@ fatal() {
 
 # build NAME TOP MODEL
 build() {
-    iverilog -g2012 -o "$out/$1.vvp" -s "$2" "$root/tests/bist/$2.sv" "$root/rtl/march_bist.sv" "$3" \
+    iverilog -g2012 -I "$root/tests/bist" -o "$out/$1.vvp" -s "$2" "$root/tests/bist/$2.sv" "$root/rtl/march_bist.sv" "$3" \
         > "$out/$1.compile.log" 2>&1 || {
         cat "$out/$1.compile.log" >&2
         fatal "$1 does not compile"

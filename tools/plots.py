@@ -23,10 +23,9 @@ def column_waveforms():
     subprocess.run(["signoff", "sim", "signoff/flest.toml", "column", "--corner", READ_CORNER,
                     "--samples", "0", "-j", "1", "--out", str(READ_OUT)], cwd=ROOT, check=True)
     folder = READ_OUT / "spec" / "column" / READ_CORNER
-    runs = [folder / "run.sp"]
-    if not runs[0].is_file():
+    if not (folder / "run.sp").is_file():
         raise PlotError(f"no nominal column run at {folder}")
-    text = runs[0].read_text()
+    text = (folder / "run.sp").read_text()
     traces = " ".join(TRACES)
     text, count = re.subn(r"^(tran .*)$", rf"\1\nwrdata read.dat {traces}", text, count=1, flags=re.M)
     if count != 1:

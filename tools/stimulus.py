@@ -197,27 +197,43 @@ def initial_conditions():
     return entries
 
 
-def energy_pin_levels(pin):
-    """Level of a pin before the energy deck's first cycle and then in each cycle."""
-    addresses = list(ENERGY_READS) + [ENERGY_WRITE, ENERGY_WRITE]
+@dataclass(frozen=True)
+class Step:
+    address: int
+    write: bool = False
+    idle: bool = False
+    test: bool = False
+    data: tuple = (0,) * WORD_BITS
+
+
+def step_pin_levels(pin, steps):
+    """Level of a pin before a short deck's first cycle and then in each of its steps."""
     levels = []
-    for index, address in enumerate(addresses):
-        is_write = index == len(ENERGY_READS)
-        idle = index == len(ENERGY_READS) + 1
+    for step in steps:
         if pin == "cen":
-            levels.append("{vdd}" if idle else "0")
+            levels.append("{vdd}" if step.idle else "0")
         elif pin == "wen":
-            levels.append("0" if is_write else "{vdd}")
+            levels.append("0" if step.write else "{vdd}")
         elif pin == "tm":
-            levels.append("0")
+            levels.append("{vdd}" if step.test else "0")
         elif pin in ADDRESS_PINS:
             bit = 5 - ADDRESS_PINS.index(pin)
-            levels.append("{vdd}" if (address >> bit) & 1 else "0")
+            levels.append("{vdd}" if (step.address >> bit) & 1 else "0")
         else:
-            bit = DATA_PINS.index(pin)
-            levels.append("{vdd}" if word_data(0, ENERGY_WRITE)[bit] else "0")
+            levels.append("{vdd}" if step.data[DATA_PINS.index(pin)] else "0")
     idle = "{vdd}" if pin in ("cen", "wen") else levels[0]
     return [idle] + levels
+
+
+def energy_steps():
+    # the data pins carry the written word throughout
+    data = word_data(0, ENERGY_WRITE)
+    return ([Step(address, data=data) for address in ENERGY_READS]
+            + [Step(ENERGY_WRITE, write=True, data=data), Step(ENERGY_WRITE, idle=True, data=data)])
+
+
+def energy_pin_levels(pin):
+    return step_pin_levels(pin, energy_steps())
 
 
 def energy_points(pin):
@@ -227,22 +243,7 @@ def energy_points(pin):
 
 
 def model_pin_levels(pin):
-    """Level of a pin before the model read's first cycle and then in each cycle."""
-    levels = []
-    for address, test in MODEL_READS:
-        if pin == "cen":
-            levels.append("0")
-        elif pin == "wen":
-            levels.append("{vdd}")
-        elif pin == "tm":
-            levels.append("{vdd}" if test else "0")
-        elif pin in ADDRESS_PINS:
-            bit = 5 - ADDRESS_PINS.index(pin)
-            levels.append("{vdd}" if (address >> bit) & 1 else "0")
-        else:
-            levels.append("0")
-    idle = "{vdd}" if pin in ("cen", "wen") else levels[0]
-    return [idle] + levels
+    return step_pin_levels(pin, [Step(address, test=bool(test)) for address, test in MODEL_READS])
 
 
 def model_points(pin):

@@ -4,35 +4,13 @@
 module reset_tb;
 
   localparam real PERIOD_NS = 20.0;
-  localparam real LAUNCH_NS = 1.0;
   localparam int  RUN_CYCLES_MAX = 1400;
 
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       start = 1'b0;
-  logic       test_mode = 1'b0;
-  logic       busy, done, fail;
-  logic       cen, wen, tm;
-  logic [5:0] a;
-  logic [3:0] d;
-  logic [3:0] q;
-
-  logic       macro_cen, macro_wen, macro_tm;
-  logic [5:0] macro_a;
-  logic [3:0] macro_d;
+  `include "harness.svh"
 
   logic clock_running = 1'b0;
 
   always #(PERIOD_NS / 2.0) if (clock_running) clk = ~clk;
-
-  march_bist bist (.*);
-
-  assign #(LAUNCH_NS) {macro_cen, macro_wen, macro_tm, macro_a, macro_d} = {cen, wen, tm, a, d};
-
-  flest_model macro (
-    .clk(clk), .cen(macro_cen), .wen(macro_wen), .a(macro_a), .d(macro_d),
-    .tm(macro_tm), .q(q)
-  );
 
   // Samples at both clock edges
   int samples = 0;
