@@ -3,8 +3,8 @@ CELLS := bitcell precharge colmux write_driver sense_amp out_latch in_latch \
          inv inv4 inv8 nand2 nand2_wide nor2 nor2_wide wl_driver tap_select
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-# a macro run holds about 2.5 GB
-JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 3000000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
+# a macro run holds about 2.0 GB at its peak; 2.2 GB a job leaves room for the rest
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ {jobs = int($$2 / 2200000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs}' /proc/meminfo)
 HOME ?= /tmp
 
 .PHONY: all netlists macro energy crossings picture yield plots bist flow test unit signoff pending clean
@@ -61,10 +61,14 @@ crossings: netlists
 unit: netlists
 	python3 -m pytest -q tests
 
+# The slice's configuration runs on one core beside the macro's, whose last
+# minutes run its faults one core each.
 signoff: netlists layout
 	status=0; \
+	signoff run signoff/slice.toml -j 1 > build/slice_signoff.log 2>&1 & slice=$$!; \
 	signoff run signoff/flest.toml -j $(JOBS) || status=$$?; \
-	signoff run signoff/slice.toml -j $(JOBS) || status=$$?; \
+	wait $$slice || status=$$?; \
+	cat build/slice_signoff.log; \
 	exit $$status
 
 pending:

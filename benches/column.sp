@@ -8,6 +8,10 @@ FLEST critical column read, normal and test mode
 
 .param vdd=1.8
 vsupply vdd 0 {vdd}
+.csparam sampled = MC_MM_SWITCH
+.csparam supply = {vdd}
+* KLU with bypass: 0.59 of the CPU, figures within 0.4% (doc/run_time.rst)
+.option klu bypass=1
 vground vss 0 0
 
 * bench drivers: a unit inverter and a four-unit one
@@ -84,20 +88,21 @@ cq q vss 10f
 set num_threads=1
 save clk wl q bl0 blb0 bl1 blb1 xs.dl xs.dlb xs.saen vdd
 + ck_n xctrl.xchain.ck_late_n xctrl.wl_en xs.sap_n xs.strobe dwl
-tran 5p 90n 0 1n
+* A mismatch sample below 1.5 V stops after its normal reads, the only ones
+* that its row judges. The 1.5 V samples keep their test reads for the screen.
+let short_run = sampled gt 0.5 & supply lt 1.45
+if short_run
+  tran 5p 50n 0 1n
+else
+  tran 5p 90n 0 1n
+end
 let half = v(vdd)[0] / 2
 
-* phase S and wordline of each read
+* normal reads: phase S, wordline and splits
 meas tran ts1 when v(xs.saen)=$&half rise=1
 meas tran ts2 when v(xs.saen)=$&half rise=2
-meas tran ts3 when v(xs.saen)=$&half rise=3
-meas tran ts4 when v(xs.saen)=$&half rise=4
 meas tran wr1 when v(wl)=$&half rise=1
 meas tran wf1 when v(wl)=$&half fall=1
-meas tran wr3 when v(wl)=$&half rise=3
-meas tran wf3 when v(wl)=$&half fall=3
-
-* splits at phase S
 meas tran mbl1 find v(bl0) at=$&ts1
 meas tran mblb1 find v(blb0) at=$&ts1
 meas tran mdl1 find v(xs.dl) at=$&ts1
@@ -106,14 +111,6 @@ meas tran mbl2 find v(bl1) at=$&ts2
 meas tran mblb2 find v(blb1) at=$&ts2
 meas tran mdl2 find v(xs.dl) at=$&ts2
 meas tran mdlb2 find v(xs.dlb) at=$&ts2
-meas tran mbl3 find v(bl0) at=$&ts3
-meas tran mblb3 find v(blb0) at=$&ts3
-meas tran mdl3 find v(xs.dl) at=$&ts3
-meas tran mdlb3 find v(xs.dlb) at=$&ts3
-meas tran mbl4 find v(bl1) at=$&ts4
-meas tran mblb4 find v(blb1) at=$&ts4
-meas tran mdl4 find v(xs.dl) at=$&ts4
-meas tran mdlb4 find v(xs.dlb) at=$&ts4
 
 * stages of the first read, for the timing budget
 meas tran c_clk when v(clk)=$&half rise=1
@@ -121,21 +118,17 @@ meas tran c_ck_n when v(ck_n)=$&half fall=1
 meas tran c_late when v(xctrl.xchain.ck_late_n)=$&half fall=1
 meas tran c_wl_en when v(xctrl.wl_en)=$&half rise=1
 meas tran c_dwl when v(dwl)=$&half rise=1
-meas tran c_dwl3 when v(dwl)=$&half rise=3
 meas tran c_phase_l when v(xs.sap_n)=$&half fall=1
 meas tran c_strobe when v(xs.strobe)=$&half rise=1
 meas tran c_q when v(q)=$&half fall=1
 meas tran c_phase_l2 when v(xs.sap_n)=$&half fall=2
 meas tran c_q2 when v(q)=$&half rise=1
 
-* q at the end of each cycle: 0, 1, 0, 1
+* q at the end of each cycle: 0, 1, then 0, 1 in test mode
 meas tran q1 find v(q) at=29n
 meas tran q2 find v(q) at=49n
-meas tran q3 find v(q) at=69n
-meas tran q4 find v(q) at=89n
 
 let failed_reads = (q1 gt half) + (q2 lt half)
-let test_failed_reads = (q3 gt half) + (q4 lt half)
 let split_mv = 1000 * (mblb1 - mbl1)
 print split_mv
 let split_mv = 1000 * (mbl2 - mblb2)
@@ -144,21 +137,43 @@ let sense_split_mv = 1000 * (mdlb1 - mdl1)
 print sense_split_mv
 let sense_split_mv = 1000 * (mdl2 - mdlb2)
 print sense_split_mv
-let test_split_mv = 1000 * (mblb3 - mbl3)
-print test_split_mv
-let test_split_mv = 1000 * (mbl4 - mblb4)
-print test_split_mv
-let test_sense_split_mv = 1000 * (mdlb3 - mdl3)
-print test_sense_split_mv
-let test_sense_split_mv = 1000 * (mdl4 - mdlb4)
-print test_sense_split_mv
-let test_share_pct = 100 * (mblb3 - mbl3) / (mblb1 - mbl1)
-print test_share_pct
-let test_share_pct = 100 * (mbl4 - mblb4) / (mbl2 - mblb2)
-print test_share_pct
 let window_ps = 1e12 * (wf1 - wr1)
-let test_window_ps = 1e12 * (wf3 - wr3)
-print failed_reads test_failed_reads window_ps test_window_ps
+print failed_reads window_ps
+
+* test-mode reads
+if short_run = 0
+  meas tran ts3 when v(xs.saen)=$&half rise=3
+  meas tran ts4 when v(xs.saen)=$&half rise=4
+  meas tran wr3 when v(wl)=$&half rise=3
+  meas tran wf3 when v(wl)=$&half fall=3
+  meas tran mbl3 find v(bl0) at=$&ts3
+  meas tran mblb3 find v(blb0) at=$&ts3
+  meas tran mdl3 find v(xs.dl) at=$&ts3
+  meas tran mdlb3 find v(xs.dlb) at=$&ts3
+  meas tran mbl4 find v(bl1) at=$&ts4
+  meas tran mblb4 find v(blb1) at=$&ts4
+  meas tran mdl4 find v(xs.dl) at=$&ts4
+  meas tran mdlb4 find v(xs.dlb) at=$&ts4
+  meas tran c_dwl3 when v(dwl)=$&half rise=3
+  meas tran q3 find v(q) at=69n
+  meas tran q4 find v(q) at=89n
+  let test_failed_reads = (q3 gt half) + (q4 lt half)
+  let test_split_mv = 1000 * (mblb3 - mbl3)
+  print test_split_mv
+  let test_split_mv = 1000 * (mbl4 - mblb4)
+  print test_split_mv
+  let test_sense_split_mv = 1000 * (mdlb3 - mdl3)
+  print test_sense_split_mv
+  let test_sense_split_mv = 1000 * (mdl4 - mdlb4)
+  print test_sense_split_mv
+  let test_share_pct = 100 * (mblb3 - mbl3) / (mblb1 - mbl1)
+  print test_share_pct
+  let test_share_pct = 100 * (mbl4 - mblb4) / (mbl2 - mblb2)
+  print test_share_pct
+  let test_window_ps = 1e12 * (wf3 - wr3)
+  print test_failed_reads test_window_ps
+end
+
 let clk_to_ck_n_ps = 1e12 * (c_ck_n - c_clk)
 let ck_n_to_late_ps = 1e12 * (c_late - c_ck_n)
 let late_to_wl_en_ps = 1e12 * (c_wl_en - c_late)

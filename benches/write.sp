@@ -7,6 +7,8 @@ FLEST critical column write, normal and test mode
 
 .param vdd=1.8
 vsupply vdd 0 {vdd}
+* KLU with bypass: figures within 0.1%, about 0.6 of the CPU (doc/run_time.rst)
+.option klu bypass=1
 vground vss 0 0
 
 * bench drivers: a unit inverter and a four-unit one
