@@ -288,9 +288,51 @@ def access_error_pct(model, transistor, changing):
 
 # model
 
-def run_model(folder, parameters):
-    table = folder / "model_parameters.txt"
-    table.write_text("".join(f"{name} {value:.6g}\n" for name, value in parameters.items()))
+MODES = ("normal", "test")
+MARGINS = ("split_mv", "margin_sigma", "read_yield")
+
+
+def write_parameters(path, parameters):
+    path.write_text("".join(f"{name} {value:.6g}\n" for name, value in parameters.items()))
+
+
+def model_margins(text):
+    """Split, margin and read yield of each mode from the yield bench's 'MODE NAME VALUE' lines."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 3 or fields[0] not in MODES:
+            continue
+        name = f"{fields[0]}_{fields[1]}"
+        if fields[1] not in MARGINS or name in found:
+            raise BenchError(f"yield bench: unexpected line {line!r}")
+        try:
+            found[name] = float(fields[2])
+        except ValueError:
+            raise BenchError(f"yield bench: unreadable line {line!r}") from None
+    missing = [f"{mode}_{name}" for mode in MODES for name in MARGINS if f"{mode}_{name}" not in found]
+    if missing:
+        raise BenchError(f"yield bench printed no {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise BenchError("yield bench printed a value that is not finite")
+    return found
+
+
+def run_margins(folder, table):
+    """The model's own split, margin and read yield for the parameters in table."""
+    binary = folder / "yield.vvp"
+    if not binary.is_file():
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "yield_tb.sv"),
+                                str(ROOT / "model" / "flest_model.sv")], capture_output=True, text=True)
+        if build.returncode != 0:
+            raise BenchError(f"iverilog: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(binary), f"+flest_parameters={table}"], capture_output=True, text=True)
+    if run.returncode != 0 or re.search(r"FATAL|ERROR", run.stdout.upper() + run.stderr.upper()):
+        raise BenchError(f"yield bench failed: {(run.stdout + run.stderr).strip()[-200:]}")
+    return model_margins(run.stdout)
+
+
+def run_model(folder, table):
     (folder / "model_reads.txt").write_text(
         "".join(f"{address} {test}\n" for address, test in stimulus.MODEL_READS))
     (folder / "model_memory.txt").write_text(
@@ -344,8 +386,12 @@ def main():
         parameters.update(offset_parameters(offsets))
         for name, value in parameters.items():
             print(f"{name} = {value:.6g}", flush=True)
-        model = run_model(folder, {name: value for name, value in parameters.items()
-                                   if name != "offset_sample_sigma_mv"})
+        table = folder / "model_parameters.txt"
+        write_parameters(table, {name: value for name, value in parameters.items()
+                                 if name != "offset_sample_sigma_mv"})
+        for name, value in run_margins(folder, table).items():
+            print(f"{name} = {value:.12g}", flush=True)
+        model = run_model(folder, table)
 
         run_deck(folder, "model_read", benches / "model_read.sp", header_text, netlist_text, vdd,
                  printed=False)

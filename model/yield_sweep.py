@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-from model_bench import BenchError, figures  # noqa: E402
+from model_bench import BenchError, figures, run_margins, write_parameters  # noqa: E402
 CORNERS = ("slow_cold", "slow_hot")
 SIMULATED = (1.35, 1.5, 1.65, 1.8, 1.95)
 STEP = 0.05
@@ -97,21 +97,8 @@ def interpolate(points, corner, vdd):
 
 def model_yield(parameters, folder):
     table = folder / "yield_parameters.txt"
-    table.write_text("".join(f"{name} {value:.6g}\n" for name, value in parameters.items()))
-    binary = folder / "yield.vvp"
-    if not binary.is_file():
-        subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "yield_tb.sv"),
-                        str(ROOT / "model" / "flest_model.sv")], check=True)
-    run = subprocess.run(["vvp", "-n", str(binary), f"+flest_parameters={table}"],
-                         capture_output=True, text=True, check=True)
-    result = {}
-    for line in run.stdout.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] in ("normal", "test"):
-            result[f"{fields[0]}_{fields[1]}"] = float(fields[2])
-    if len(result) != 6:
-        raise SweepError(f"model printed {len(result)} of 6 yield figures")
-    return result
+    write_parameters(table, parameters)
+    return run_margins(folder, table)
 
 
 def sweep(points, folder):
@@ -189,7 +176,7 @@ def main(argv=None):
         points = collect(arguments.out)
         arguments.out.mkdir(parents=True, exist_ok=True)
         rows = sweep(points, arguments.out)
-    except (SweepError, subprocess.CalledProcessError) as error:
+    except (SweepError, BenchError) as error:
         print(f"yield_sweep: {error}", file=sys.stderr)
         return 1
     write_table(rows, TABLE)

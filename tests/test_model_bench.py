@@ -193,3 +193,53 @@ def test_front_parameters_take_the_dummy_wordline():
         model_bench.front_parameters({"clk_to_dwl_ps": [-5.0]})
     with pytest.raises(BenchError):
         model_bench.front_parameters({"clk_to_wl_ps": [900.0]})
+
+
+# the model's split, margin and read yield, from its own yield bench
+MARGIN_PARAMETERS = {"slew_mv_per_ns": 200.0, "phase_s_ns": 1.0, "test_phase_s_ns": 0.75,
+                     "split_delay_ns": 0.5, "offset_mean_mv": -2.0, "offset_sigma_mv": 40.0,
+                     "vdsat_mv": 200.0, "gap_ns": 0.5, "tdn_ns": 0.25}
+
+
+def phi(x):
+    return 0.5 * (1.0 + math.erf(x / math.sqrt(2.0)))
+
+
+def test_run_margins_known_answer(tmp_path):
+    table = tmp_path / "parameters.txt"
+    model_bench.write_parameters(table, MARGIN_PARAMETERS)
+    margins = model_bench.run_margins(tmp_path, table)
+    # splits 200 mV/ns over 0.5 and 0.25 ns; e = 100 exp(-2) mV, taken with abs(mu) off each
+    resolvable = 100.0 * math.exp(-2.0)
+    assert margins["normal_split_mv"] == pytest.approx(100.0, rel=1e-4)
+    assert margins["test_split_mv"] == pytest.approx(50.0, rel=1e-4)
+    assert margins["normal_margin_sigma"] == pytest.approx((98.0 - resolvable) / 40.0, rel=1e-4)
+    assert margins["test_margin_sigma"] == pytest.approx((48.0 - resolvable) / 40.0, rel=1e-4)
+    assert margins["normal_read_yield"] == pytest.approx(phi((98.0 - resolvable) / 40.0), abs=1e-6)
+    assert margins["test_read_yield"] == pytest.approx(phi((48.0 - resolvable) / 40.0), abs=1e-6)
+    # the mean's sign does not matter
+    flipped = tmp_path / "flipped.txt"
+    model_bench.write_parameters(flipped, dict(MARGIN_PARAMETERS, offset_mean_mv=2.0))
+    assert model_bench.run_margins(tmp_path, flipped) == pytest.approx(margins)
+
+
+def test_run_margins_refuse_an_unknown_parameter(tmp_path):
+    table = tmp_path / "parameters.txt"
+    model_bench.write_parameters(table, dict(MARGIN_PARAMETERS, split_ns=1.0))
+    with pytest.raises(BenchError):
+        model_bench.run_margins(tmp_path, table)
+
+
+def test_model_margins_refuse_missing_and_garbled_lines():
+    lines = [f"{mode} {name} 1.5" for mode in model_bench.MODES for name in model_bench.MARGINS]
+    assert model_bench.model_margins("\n".join(lines))["test_margin_sigma"] == pytest.approx(1.5)
+    with pytest.raises(BenchError):
+        model_bench.model_margins("\n".join(lines[:-1]))
+    with pytest.raises(BenchError):
+        model_bench.model_margins("\n".join(lines + ["normal split_mv 2.0"]))
+    with pytest.raises(BenchError):
+        model_bench.model_margins("\n".join(lines[1:] + ["normal split_mv abc"]))
+    with pytest.raises(BenchError):
+        model_bench.model_margins("\n".join(lines[1:] + ["normal split_mv nan"]))
+    with pytest.raises(BenchError):
+        model_bench.model_margins("\n".join(lines + ["test slew_mv 2.0"]))
