@@ -5,8 +5,10 @@ FLEST whole macro at 50 MHz: write 64 words, read them back serpentine
 
 .param vdd=1.8 pattern=0 tm=0
 .option klu
-* bypass skips the idle cells: 21% of a run, figures within 0.2% (README, Run time)
+* bypass skips the idle cells, and trtol=2 takes 0.83 of a run; each moves
+* the macro's figures by under 1% (doc/run_time.rst)
 .option bypass=1
+.option trtol=2
 vmacro vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 vground vss 0 0

@@ -6,7 +6,7 @@ FLEST macro on transistors: five reads for the model's comparison
 
 .param vdd=1.8
 .option klu
-* bypass skips the idle cells: 21% of a run, figures within 0.2% (README, Run time)
+* bypass skips the idle cells: 21% of a run, figures within 0.2% (doc/run_time.rst)
 .option bypass=1
 vmacro vdd 0 {vdd}
 vdrive vdrive 0 {vdd}

@@ -116,6 +116,11 @@ def test_sources_drive_the_sequence(pattern, tm):
         if cycle.is_write:
             assert tuple(level(pin, settled) for pin in stimulus.DATA_PINS) == cycle.data
 
+        # held through the high phase, until the latches open again
+        held = cycle.rise + stimulus.HIGH_TIME - 0.2e-9
+        assert sum(int(level(pin, held)) << (5 - bit) for bit, pin in enumerate(stimulus.ADDRESS_PINS)) == cycle.address
+        assert level("wen", held) == (0 if cycle.is_write else 1)
+
 
 def test_committed_deck_matches_generator(tmp_path):
     fresh = tmp_path / "macro_stimulus.sp"

@@ -8,7 +8,10 @@ from pathlib import Path
 PERIOD = 20e-9
 FIRST_RISE = 20e-9
 HIGH_TIME = 10e-9
-SETUP = 5e-9
+# Inputs change as the clock falls, when the input latches open, as they do
+# behind a controller clocked on the same rising edge. Their switching then
+# shares the precharge's time steps.
+SETUP = PERIOD - HIGH_TIME
 EDGE = 100e-12
 
 # organisation
