@@ -22,16 +22,16 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@
 
-spice/array.sp spice/column_array.sp: spice/array.py
+spice/array.sp spice/column_array.sp &: spice/array.py
 	python3 spice/array.py
 
-benches/macro_stimulus.sp benches/energy_stimulus.sp benches/model_read_stimulus.sp: tools/stimulus.py
+benches/macro_stimulus.sp benches/energy_stimulus.sp benches/model_read_stimulus.sp &: tools/stimulus.py
 	python3 tools/stimulus.py
 
-macro: netlists
+macro: netlists layout
 	python3 tools/main_run.py
 
-energy: netlists
+energy: netlists layout
 	signoff sim signoff/flest.toml energy --corner typ
 
 # the model's read yield from 1.35 to 1.95 V at the slow corners, into doc/
@@ -54,7 +54,7 @@ picture: layout
 	klayout -zz -r layout/snapshot.py
 
 # once outside CI: the crossings of the range that no locked corner covers
-crossings: netlists
+crossings: netlists layout
 	for bench in column write gap race macro; do for crossing in fast_cold fast_hot_low; do \
 	    python3 tools/crossings.py $$bench $$crossing || exit 1; done; done
 

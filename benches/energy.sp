@@ -49,12 +49,13 @@ cq2 q2 vss 10f
 cq1 q1 vss 10f
 cq0 q0 vss 10f
 
-* q starts at 1, opposite to the first read; the output latch's nodes carry
-* the names of the drawn slice's extraction
-.ic v(xcore.xslice0.xout_qi)={vdd} v(xcore.xslice0.xout_qi_n)=0
-.ic v(xcore.xslice1.xout_qi)={vdd} v(xcore.xslice1.xout_qi_n)=0
-.ic v(xcore.xslice2.xout_qi)={vdd} v(xcore.xslice2.xout_qi_n)=0
-.ic v(xcore.xslice3.xout_qi)={vdd} v(xcore.xslice3.xout_qi_n)=0
+* q starts at 1, opposite to the first read. The operating point strobes the
+* output latch with dlb low, because the latch's own nodes have other names
+* in the drawn slice's extraction than in its schematic.
+.ic v(xcore.xslice0.strobe)={vdd} v(xcore.xslice0.dl)={vdd} v(xcore.xslice0.dlb)=0
+.ic v(xcore.xslice1.strobe)={vdd} v(xcore.xslice1.dl)={vdd} v(xcore.xslice1.dlb)=0
+.ic v(xcore.xslice2.strobe)={vdd} v(xcore.xslice2.dl)={vdd} v(xcore.xslice2.dlb)=0
+.ic v(xcore.xslice3.strobe)={vdd} v(xcore.xslice3.dl)={vdd} v(xcore.xslice3.dlb)=0
 
 .control
 set num_threads=1

@@ -45,12 +45,13 @@ cq2 q2 vss 10f
 cq1 q1 vss 10f
 cq0 q0 vss 10f
 
-* q starts at 0 in every slice; the output latch's nodes carry the names
-* of the drawn slice's extraction
-.ic v(xflest.xcore.xslice0.xout_qi)=0 v(xflest.xcore.xslice0.xout_qi_n)={vdd}
-.ic v(xflest.xcore.xslice1.xout_qi)=0 v(xflest.xcore.xslice1.xout_qi_n)={vdd}
-.ic v(xflest.xcore.xslice2.xout_qi)=0 v(xflest.xcore.xslice2.xout_qi_n)={vdd}
-.ic v(xflest.xcore.xslice3.xout_qi)=0 v(xflest.xcore.xslice3.xout_qi_n)={vdd}
+* q starts at 0 in every slice. The operating point strobes the output latch
+* with dl low, because the latch's own nodes have other names in the drawn
+* slice's extraction than in its schematic.
+.ic v(xflest.xcore.xslice0.strobe)={vdd} v(xflest.xcore.xslice0.dl)=0 v(xflest.xcore.xslice0.dlb)={vdd}
+.ic v(xflest.xcore.xslice1.strobe)={vdd} v(xflest.xcore.xslice1.dl)=0 v(xflest.xcore.xslice1.dlb)={vdd}
+.ic v(xflest.xcore.xslice2.strobe)={vdd} v(xflest.xcore.xslice2.dl)=0 v(xflest.xcore.xslice2.dlb)={vdd}
+.ic v(xflest.xcore.xslice3.strobe)={vdd} v(xflest.xcore.xslice3.dl)=0 v(xflest.xcore.xslice3.dlb)={vdd}
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 OFFSET_SAMPLES = 8
 # lower 5% point of chi-square with OFFSET_SAMPLES - 1 degrees of freedom
 CHI_SQUARE_LOW = 2.167
-EXTRACTED = {"sense_slice"}
+DRAWN = {"sense_slice"}
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -62,6 +62,22 @@ def flatten(path, dropped, seen=None):
     return "\n".join(lines)
 
 
+def flat_cells(netlist_text, cells):
+    """The listed cells that the netlist holds flat, calling none of its own subcircuits, as an extraction does."""
+    defined = subckt_names(netlist_text)
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    flat = set()
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", joined):
+        called = set()
+        for line in match[2].splitlines():
+            fields = line.split("=", 1)[0].split()
+            if len(fields) > 1 and fields[0].lower().startswith("x"):
+                called.update(field.lower() for field in fields[1:])
+        if match[1].lower() in cells and not called & defined:
+            flat.add(match[1].lower())
+    return flat
+
+
 def extracted_instances(text, extracted):
     """Top-level instances of the drawn cells, whose inner nets are flat in the extraction."""
     joined = re.sub(r"\n\+", " ", text)
@@ -84,7 +100,7 @@ def flat_probes(text, instances):
 def deck_text(path, header_text, netlist_text, params=()):
     """A deck on the corner's header and cells, its own copies of the cells dropped."""
     text = flatten(path, subckt_names(netlist_text))
-    text = flat_probes(text, extracted_instances(text, EXTRACTED))
+    text = flat_probes(text, extracted_instances(text, flat_cells(netlist_text, DRAWN)))
     title, _, body = text.partition("\n")
     lines = body.rstrip().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":

@@ -186,6 +186,15 @@ def test_flat_probes_of_the_drawn_slice_only():
     assert "save xs.dl xother.x1.n" in flat
 
 
+def test_flat_cells_tell_the_extraction_from_the_schematic():
+    schematic = (".subckt sense_slice dl q vdd vss\nxout dl q vdd vss out_latch\n.ends\n"
+                 ".subckt out_latch st q vdd vss\nXMNQ q st vss vss sky130_fd_pr__nfet_01v8 L=0.15\n.ends\n")
+    extracted = (".subckt sense_slice dl q vdd vss\nX1 q xout_qi_n vss vss sky130_fd_pr__nfet_01v8\n"
+                 "+ ad=0.24 w=0.84\n.ends\n")
+    assert model_bench.flat_cells(schematic, {"sense_slice"}) == set()
+    assert model_bench.flat_cells(extracted, {"sense_slice"}) == {"sense_slice"}
+
+
 def test_front_parameters_take_the_dummy_wordline():
     assert model_bench.front_parameters({"clk_to_dwl_ps": [990.0], "clk_to_wl_ps": [900.0]}) == {
         "dummy_wordline_ns": pytest.approx(0.99)}
