@@ -13,7 +13,7 @@ Every figure here says where it comes from: *model* (the real-number model,
 model/flest_model.sv), *schematic* (ngspice on the transistor netlists) or
 *extracted* (ngspice with the drawn sense slice's extraction, capacitance
 only). Each names its run. "The CI run" is the clean-clone ``.ci/run`` of
-commit d5b1281, whose tables are under ``build/signoff/flest/spec/``.
+commit 1059cbb, whose tables are under ``build/signoff/flest/spec/``.
 
 Ports
 -----
@@ -159,29 +159,29 @@ reading that run):
      - Model against a transistor read
    * - typ
      - tt, 1.8 V, 27 C
-     - 2.59
+     - 2.61
      - 2.55
      - 1.7%
    * - slow_cold
      - ss, 1.5 V, -40 C
-     - 5.18
+     - 5.22
      - 5.08
-     - 2.1%
+     - 2.2%
    * - slow_hot
      - ss, 1.5 V, 105 C
-     - 4.45
+     - 4.50
      - 4.39
      - 1.6%
    * - write_cold
      - fs, 1.5 V, -40 C
      - 3.97
-     - 3.90
-     - 2.1%
+     - 3.89
+     - 2.0%
    * - disturb_hot
      - sf, 1.95 V, 105 C
-     - 2.31
+     - 2.33
      - 2.28
-     - 1.5%
+     - 1.6%
 
 The model column is the model's worst normal read in the model bench, and
 the last column the row model_access (the largest error over four reads of
@@ -190,7 +190,7 @@ specification's limit is 6 ns at slow, 1.5 V, both ends.
 
 .. image:: access_by_corner.png
 
-The read budget, stage by stage, is in the README (Read timing budget).
+The read budget, stage by stage, is in doc/timing.rst (Read timing budget).
 
 Electrical characteristics
 --------------------------
@@ -223,9 +223,9 @@ Electrical characteristics
      - extracted
      - typ
    * - Read access, clk to q
-     - 5.18 ns at most (limit 6 ns)
+     - 5.22 ns at most (limit 6 ns)
      - extracted
-     - slow_cold; 4.45 ns at slow_hot
+     - slow_cold; 4.50 ns at slow_hot
    * - Sense amplifier offset sigma, untrimmed, 100 samples
      - 2.81 mV (limit 10 mV)
      - extracted
@@ -239,11 +239,11 @@ Electrical characteristics
      - extracted
      - slow_hot; 648 mV at slow_cold
    * - Test-mode split as a share of the normal split
-     - 49.6 to 53.6% (limits 40 to 60%)
+     - 49.8 to 53.8% (limits 40 to 60%)
      - extracted
      - every corner
    * - Write margin, storage node trip before the wordline falls
-     - 273 ps at least; 704 ps over 100 samples
+     - 271 ps at least; 704 ps over 100 samples
      - extracted
      - disturb_hot; write_cold
    * - Cells flipped by reads and half-selects, 100 samples
@@ -259,26 +259,30 @@ Electrical characteristics
      - schematic
      - every corner
    * - Read energy an access
-     - 6.56 pJ (limit 3 pJ, not met)
+     - 6.43 pJ (limit 3 pJ, not met)
      - extracted
      - typ
    * - Write cycle; clocked idle cycle
-     - 5.01 pJ; 0.11 pJ
+     - 5.14 pJ; 0.12 pJ
      - extracted
-     - typ, energy bench on commit 37e0df7
+     - typ, energy bench with the inputs changing as the clock falls (doc/run_time.rst)
    * - Model access against transistors
-     - 2.1% at most (limit 10%)
+     - 2.2% at most (limit 10%)
      - model
      - every corner
+   * - Sense-node split at phase S, normal mode
+     - 183 mV at least (limit 100 mV)
+     - model
+     - slow_hot; 194 to 301 mV at the other corners
 
-Every figure but the last two energy lines is from the CI run.
+Every figure but the write and idle energy is from the CI run.
 
 Read energy is the mean supply energy of the reads in a whole-macro run at
-typical. Its budget by block is in the README (Read energy).
+typical. Its budget by block is in doc/energy.rst.
 
 One read of the critical column (its far cell, behind the 4:1 mux) in both
 modes at slow_hot, slice extracted, made by ``make plots`` on the design of
-commit d5b1281:
+commit 1059cbb:
 
 .. image:: read_waveforms.png
 
@@ -347,8 +351,8 @@ fails at 1.35 V, on the same mismatch draw:
      - 0
      - 0
      - 0
-     - 143.2 mV
-     - 234.9 mV
+     - 142.8 mV
+     - 234.7 mV
    * - slow_hot
      - 100
      - 100
@@ -356,7 +360,7 @@ fails at 1.35 V, on the same mismatch draw:
      - 0
      - 0
      - 73.2 mV
-     - 163.2 mV
+     - 162.4 mV
 
 The splits are on the sense nodes, the least of both data.
 
@@ -368,7 +372,7 @@ slow_hot, is still 26 offset sigma from zero.
 Known limits
 ------------
 
-- Read energy is 6.56 pJ an access at typical against the specification's
+- Read energy is 6.43 pJ an access at typical against the specification's
   3 pJ (signoff/pending holds it after three recorded attempts).
 - Only the sense slice is drawn. The array, decoders and timing chain are
   simulated from their schematics with estimated wire loads.

@@ -471,3 +471,108 @@ backgrounds cannot see a coupling inside one word, a deceptive
 read-destructive fault or a retention fault; the first is the listed miss
 coupling_in_word. The reviewer did not read the decks behind the model's
 parameters.
+
+Review of the second and third builds
+-------------------------------------
+
+The redesigned read path, the drawn slice, the model, the controller and the
+datasheet were reviewed on the built tree: netlists, waveforms of the column
+bench at typ and slow_hot, the energy bench with an ammeter on every instance
+of the timing supply and every device of the extracted slice, profiles of a
+macro run and a column run, runs outside CI at seven crossings of the range,
+another mismatch seed, a random-address sequence, and the README's commands
+on a clean clone with an empty HOME. R7 to R9 changed the plan's read timing
+and read energy, R10 its CPU budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run here
+   * - R7
+     - serious
+     - The wordline falls 240 to 400 ps and the mux turns off 105 to 264 ps
+       after phase S. In that time the latch pulls the selected bitline to
+       about 0.93 V through the open mux (typ), and the twelve half-selected
+       bitlines fall to about 0.33 V, so bitline precharge costs 0.83 pJ a
+       read against 0.3 pJ.
+     - The wordline and the mux end with phase S, so the sense nodes are cut
+       off before the latch regenerates and the bitlines stop at their split.
+     - Open. The read-energy change will print the mux-off and wordline-fall
+       times against phase S and the lowest selected and half-selected
+       bitline in the column bench at every corner.
+   * - R8
+     - serious
+     - The timing supply switches about 1.0 pF a read, 3.23 pJ against a
+       1.0 pJ budget. tap_test toggles in normal reads, four slices each
+       carry their own tap selector, gap and strobe gates, and the column
+       select opens twice in a read.
+     - One copy of what need not be per slice, quiet tap lines and chain
+       stages, one column-select opening an access, precharge sized for the
+       low phase, a quarter dummy row on a quarter driver.
+     - Open. The read-energy change will print the energy bench by net
+       beside a budget by net.
+   * - R9
+     - serious
+     - Each sense node carries about 45 fF and one of them swings to ground
+       every read (0.80 pJ with the head switch), and the amplifier's head
+       node floats at 2.17 V before phase L at typ.
+     - The input pair sized from the offset budget, short sense-node wires,
+       the head node held at or below vdd.
+     - Open. The read-energy change will hold offset_sigma on the
+       extraction and print the head node's level.
+   * - R10
+     - serious
+     - CI took 714 CPU-minutes and 115 minutes on 8 cores, five minutes
+       short of CI's limit, so the next addition would stop every landing.
+     - Levers kept only where every row's figure moves by less than 1% at
+       typ and slow_cold (doc/run_time.rst), the macro's inputs moved to the
+       clock's fall, jobs counted by memory, the slice's configuration
+       beside the macro's, and the model's faults aimed at rows of one
+       corner.
+     - The README's CPU table from the clean-clone CI run of commit
+       1059cbb: 615 CPU-minutes and 81 minutes on 8 cores, against 714 and
+       115 before. Not met: the 13 whole-macro runs take 354 CPU-minutes of
+       it, and the budget stays in signoff/pending (doc/run_time.rst).
+   * - R11
+     - serious
+     - On a clean clone ``make`` stopped after 7 s, because the macro target
+       did not draw the slice that it simulates.
+     - The macro, energy and crossings targets depend on the layout.
+     - tests/test_make_targets.py (fails on the old Makefile); ``make`` on a
+       clean clone with an empty HOME of commit 1059cbb: exit 0 in 25
+       minutes on 8 cores, all five typical runs with their figures.
+   * - R12
+     - minor
+     - The planted phase_l_on_phase_s edited the schematic alone, which no
+       bench simulates any more, and no planted circuit slip moved a figure
+       of the model.
+     - The slip is made alike in spice/sense_slice.sp and
+       layout/sense_slice.tcl. The new slip pass_gate_long draws the cell's
+       pass gates 1.8 um long, and the project row model_split holds the
+       model's sense-node split at slow_hot to 100 mV.
+     - Both faults caught in the CI run of commit 1059cbb. Outside CI, the gap
+       slack fell to -117 to -312 ps with the first slip, and the model's
+       split at slow_hot to 92 mV (184 mV without) with the second, while
+       the column's own rows still passed.
+   * - R13
+     - minor
+     - ``signoff sim ... macro --schematic`` failed, because the decks set
+       the output latch on names that only the extraction has.
+     - The decks hold the slice's ``strobe``, ``dl`` and ``dlb`` in the
+       operating point, nets that both views name.
+     - One macro run each way at typ, pattern 0, outside CI: extracted
+       2.5933 ns, 6.5613 pJ; schematic 1.9418 ns, 4.8942 pJ; 0 bit errors in
+       both.
+   * - R14
+     - minor
+     - No mismatch sample failed a read in either mode at 1.5 or 1.35 V (200
+       samples), so the screen's escapes and overkill cannot be measured
+       where it matters.
+     - None yet.
+     - Open. Samples at the supply where normal reads begin to fail, as a
+       make target recorded in the datasheet.

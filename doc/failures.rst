@@ -187,6 +187,68 @@ and the last ``.param`` wins. It showed as a slow_cold access of 3.14 ns
 against the macro's 5.18 ns. The bench now sets the corner's supply after
 the deck's own parameters.
 
+Macro target that did not draw the slice
+----------------------------------------
+
+On a clean clone ``make`` stopped after 7 s with "schematic of sense_slice:
+there is no file build/layout/sense_slice.spice". The macro target depended
+on the netlists alone, while signoff/flest.toml simulates the drawn slice
+from its layout and compares it with the netlist that ``make layout``
+writes. The macro, energy and crossings targets now depend on the layout
+too. tests/test_make_targets.py runs ``make -n`` for each target that the
+README lists, in a copy of the tracked files, and fails when a file that the
+target simulates has no step that builds it. It fails on the old Makefile.
+
+Output latch set by names of one view
+-------------------------------------
+
+The macro, model and energy decks set the output latch's state with .ic on
+``xout_qi``, the name that the extraction gives the latch's inner node. The
+schematic names it ``xout.qi``, so ``signoff sim ... macro --schematic``
+failed, and the two views could not be compared on the macro. The decks now
+hold the slice's own nets ``strobe``, ``dl`` and ``dlb`` in the operating
+point, which fires the latch's normal write of q, and both views name those
+nets alike. At typ, pattern 0, the extracted macro read 2.5933 ns and
+6.5613 pJ against 2.5937 ns and 6.5613 pJ before, and the schematic 1.9418 ns
+and 4.8942 pJ, both with 0 bit errors (``signoff sim`` at typ on commit
+e4016a0's decks).
+
+A planted slip that never reached a simulation
+----------------------------------------------
+
+The phase_l_on_phase_s fault edited the slice's schematic alone. Since the
+slice was drawn, every bench simulates its extraction, so the slip changed
+nothing and stood as a listed miss. The patch now makes the same change in
+spice/sense_slice.sp and in the device list of layout/sense_slice.tcl, so
+LVS still matches (99 devices, 35 ports) and the extraction carries it. The
+gap row then reads a slack of -117 to -312 ps at the five corners.
+
+Column samples that stopped early
+---------------------------------
+
+The first trial of the short 1.35 V column samples kept the test-mode
+measures after the shorter transient. Each of them failed, ngspice printed
+an error for every ``$&ts3`` that a later measure used, and signoff voided
+the run, because any ngspice error voids it. The test-mode measures now sit
+inside the branch that runs the whole transient. In the trial before that,
+``let short_run = sampled > 0.5`` never made its vector, because ngspice's
+control language reads ``<`` and ``>`` in a ``let`` as redirection, so every
+sample still ran its whole transient. The deck uses ``gt`` and ``lt``.
+
+CI close to its limit
+---------------------
+
+The CI run of commit d5b1281 took 714 CPU-minutes and 115 minutes on 8
+cores, five minutes short of CI's limit of 120 minutes. The whole-macro
+runs were about half of it, and the faults ran one core each after the
+rows, with the model fault rerunning the model bench at five corners in a
+row (about 15 minutes). The macro deck now runs at ``trtol=2``, the column,
+write and disturb decks with KLU and bypass, the 1.35 V column samples stop
+after their normal reads, the inputs of the macro decks change as the clock
+falls, jobs are counted at 2.2 GB, the slice's configuration runs beside the
+macro's, and the two faults of the model aim at rows of one corner. The
+figures that each lever moves are in doc/run_time.rst.
+
 Open: read energy
 -----------------
 

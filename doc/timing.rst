@@ -225,3 +225,114 @@ the high sense node at phase L, 350 to 640 mV, which itself depends on the
 gap, so the formula is not a fixed target here. The row gap_slack holds the
 chain's gap against the simulated need, and the formula is printed beside it
 as an open point (doc/design_review.rst, V4).
+
+Read timing budget
+------------------
+
+Stage by stage from clk to q in a normal read, at the slow corners with the
+drawn slice extracted. The simulated figures are the nominal column bench on
+commit 37e0df7 (``signoff sim signoff/flest.toml column --corner
+slow_cold,slow_hot --samples 0``, which prints each stage of its first read),
+whose clock comes from a bench driver without the macro's clock buffers and
+input latches. The macro's own clk-to-q is in the last line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Budget (ns)
+     - slow_cold (ns)
+     - slow_hot (ns)
+   * - clk to ck_n (nand2)
+     - 0.25
+     - 0.20
+     - 0.26
+   * - ck_n to ck_late_n (2 inverters)
+     - 0.40
+     - 0.36
+     - 0.31
+   * - ck_late_n to wl_en (wide nor2, 16 rows)
+     - 0.35
+     - 0.33
+     - 0.23
+   * - wl_en to wordline 50% (nand2, inverter)
+     - 0.50
+     - 0.51
+     - 0.41
+   * - window, wordline to phase S
+     - 1.40
+     - 1.45
+     - 1.22
+   * - gap, phase S to phase L
+     - 0.50
+     - 0.73
+     - 0.65
+   * - phase L to strobe (nor2, 2 inverters)
+     - 0.35
+     - 0.57
+     - 0.47
+   * - strobe to q (output latch)
+     - 0.30
+     - 0.55
+     - 0.47
+   * - total, column bench
+     - 4.05
+     - 4.69
+     - 4.01
+   * - macro clk to q, with clock buffers and latches, against 5.0 ns
+     - 4.50
+     - 5.18
+     - 4.45
+
+The slice's own stages, from the phase-S gates to q, run 1.5 to 1.8 times
+slower on the extraction than on the schematic, and put the macro at
+slow_cold over the 5.0 ns aim, though under the specification's 6 ns.
+
+Crossings
+---------
+
+Run once outside CI with ``make crossings`` (tools/crossings.py), which takes
+each bench's deck from ``signoff sim`` at typ and swaps its process, supply and
+temperature, R and C low. Nominal, slice extracted, on commit 37e0df7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ff, 1.95 V, -40 C
+     - ff, 1.5 V, 105 C
+   * - column
+     - normal split, bitline (mV)
+     - 414 to 466
+     - 211 to 244
+   * - column
+     - test share (%)
+     - 49.4 to 50.3
+     - 53.0 to 54.1
+   * - column
+     - failed reads, normal and test
+     - 0, 0
+     - 0, 0
+   * - write
+     - least write margin (ps)
+     - 391
+     - 362
+   * - gap
+     - gap, needed, slack (ps)
+     - 254, 133, 121
+     - 400, 303, 98
+   * - race
+     - old row's peak (% of vdd)
+     - 0.03
+     - 0.03
+   * - macro, pattern 0
+     - bit errors
+     - 0
+     - 0
+   * - macro, pattern 0
+     - access (ns)
+     - 1.92
+     - 3.00
+
+No block failed at the crossings, so no crossing became a row.

@@ -27,8 +27,9 @@ def column_waveforms():
         raise PlotError(f"no nominal column run at {folder}")
     text = (folder / "run.sp").read_text()
     traces = " ".join(TRACES)
-    text, count = re.subn(r"^(tran .*)$", rf"\1\nwrdata read.dat {traces}", text, count=1, flags=re.M)
-    if count != 1:
+    # after each branch's tran; a nominal run takes the whole one
+    text, count = re.subn(r"^(\s*)(tran .*)$", rf"\1\2\n\1wrdata read.dat {traces}", text, flags=re.M)
+    if count == 0:
         raise PlotError("column deck has no tran line")
     deck = folder / "plot.sp"
     deck.write_text(text)
