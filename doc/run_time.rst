@@ -53,8 +53,9 @@ Comparisons
 
 The macro's figures with ``trtol=1`` and ``trtol=2``, pattern 0, side by
 side on commit 109053f's decks (``signoff sim signoff/flest.toml`` with the
-second deck as a bench of its own, six macro runs and two others sharing the
-8 cores, so the seconds compare within this table only):
+second deck as a bench of its own; these six macro runs shared the 8 cores
+with four to six other runs, so the seconds compare within this table
+only):
 
 .. list-table::
    :header-rows: 1
