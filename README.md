@@ -149,9 +149,10 @@ This is over the project's budget of 450 CPU-minutes and 60 minutes on 8
 cores, and far over the specification's aim of 30 minutes, so
 `signoff/pending` lists it (ci_cpu_budget). The 13 whole-macro runs alone
 take 354 CPU-minutes, 23 to 32 minutes each with 8 jobs, so they need two
-rounds of the 8 cores. The three project rows' runs come after every
-locked row's runs in signoff's queue, so they start only once the mismatch
-samples are done (52 minutes into the rows). The cores also slow each
+rounds of the 8 cores. The three runs of the project rows address_pass
+and test_mode_pass come after every locked row's runs in signoff's queue,
+so they start only once the mismatch samples are done (52 minutes into the
+rows). The cores also slow each
 other: one column run takes 15.5 s of CPU alone and 19.7 s with 8 at once.
 The ten locked macro runs, 286 CPU-minutes, are more than 8 cores give in
 30 minutes and more than 2 cores give in 120 minutes, so those two stay out
