@@ -143,7 +143,11 @@ The seconds a run are the mean wall time of each bench's runs in that CI
 run, each on one thread, and their sum (650) is a little above the CPU
 that `.ci/run` used (615) because a run shares its core now and then. The
 rows took 4607 s, the faults 227 s, and the slice's configuration ran
-beside them on one core (962 s).
+beside them on one core (962 s). A second clean-clone run, of commit
+0cac433 (documents only since 1059cbb), took 94 minutes and 720
+CPU-minutes on the same machine with the same verdicts, because its runs
+were 5 to 35% slower, so the run time varies that much from run to run
+here.
 
 This is over the project's budget of 450 CPU-minutes and 60 minutes on 8
 cores, and far over the specification's aim of 30 minutes, so
