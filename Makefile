@@ -31,8 +31,10 @@ benches/macro_stimulus.sp benches/energy_stimulus.sp benches/model_read_stimulus
 macro: netlists layout
 	python3 tools/main_run.py
 
+# the post's log holds the read energy by group and the largest nets
 energy: netlists layout
-	signoff sim signoff/flest.toml energy --corner typ
+	signoff sim signoff/flest.toml energy --corner typ --out build/energy
+	cat build/energy/spec/energy/typ/post.log
 
 # the model's read yield from 1.35 to 1.95 V at the slow corners, into doc/
 yield: netlists layout
@@ -78,7 +80,7 @@ test: unit
 	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SLICE_CELLS := precharge colmux write_driver sense_amp out_latch tap_select nand2 nor2 inv
+SLICE_CELLS := precharge colmux write_driver sense_amp out_latch inv inv4
 
 .PHONY: layout
 

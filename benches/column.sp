@@ -33,11 +33,11 @@ xdtmn tm tm_n vdd vss inv
 
 * control and decode: column select a1 = 0, the accessed row always selected
 xctrl clk vss tm tm_n vss vdd a0 a0_n wl dwl pre_n we sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n ck ck_n vdd vss column_control
++ phase_s_n phase_l strobe_n ck ck_n vdd vss column_control
 
 xcells bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl vss vdd vss column_array
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we vss tap_normal tap_test c_norm c_norm_n c_test c_test_n vss write_n ck ck_n q vdd vdd vdd vdd vss sense_slice
++ pre_n we vss phase_s_n phase_l strobe_n q vdd vdd vdd vdd vss sense_slice
 
 * next stage on q, as in the macro: a four-unit gate and 10 fF of wire
 xload q qload vdd vss inv4
@@ -86,7 +86,7 @@ cq q vss 10f
 
 .control
 set num_threads=1
-save clk wl q bl0 blb0 bl1 blb1 xs.dl xs.dlb xs.saen vdd
+save clk wl q bl0 blb0 bl1 blb1 bl2 blb2 sel_n1 xs.dl xs.dlb xs.saen xs.isolate xs.xsa.head vdd
 + ck_n xctrl.xchain.ck_late_n xctrl.wl_en xs.sap_n xs.strobe dwl
 * A mismatch sample below 1.5 V stops after its normal reads, the only ones
 * that its row judges. The 1.5 V samples keep their test reads for the screen.
@@ -140,6 +140,25 @@ print sense_split_mv
 let window_ps = 1e12 * (wf1 - wr1)
 print failed_reads window_ps
 
+* The read's end against phase S: the wordline's fall, and the isolation
+* pair letting go where its gate is a threshold below the sense nodes.
+* Then the lowest selected and half-selected bitline of the first read
+* (column 2 holds the inverse of column 0) and the amplifier's head before
+* phase L.
+let isolated = 2 * v(vdd)[0] / 3
+meas tran iso1 when v(xs.isolate)=$&isolated rise=1
+let wordline_end_ps = 1e12 * (wf1 - ts1)
+let mux_off_ps = 1e12 * (iso1 - ts1)
+meas tran selected_low_v min v(bl0) from=$&wr1 to=29n
+meas tran half_selected_low_v min v(blb2) from=$&wr1 to=29n
+meas tran head_peak_v max v(xs.xsa.head) from=$&c_clk to=$&c_phase_l
+meas tran select_open when v(sel_n1)=$&half fall=1
+meas tran wr2 when v(wl)=$&half rise=2
+let select_lead_ps = 1e12 * (wr2 - select_open)
+print select_lead_ps
+let head_over_mv = 1000 * (head_peak_v - v(vdd)[0])
+print wordline_end_ps mux_off_ps selected_low_v half_selected_low_v head_over_mv
+
 * test-mode reads
 if short_run = 0
   meas tran ts3 when v(xs.saen)=$&half rise=3
@@ -172,6 +191,10 @@ if short_run = 0
   print test_share_pct
   let test_window_ps = 1e12 * (wf3 - wr3)
   print test_failed_reads test_window_ps
+  meas tran iso3 when v(xs.isolate)=$&isolated rise=3
+  let test_wordline_end_ps = 1e12 * (wf3 - ts3)
+  let test_mux_off_ps = 1e12 * (iso3 - ts3)
+  print test_wordline_end_ps test_mux_off_ps
 end
 
 let clk_to_ck_n_ps = 1e12 * (c_ck_n - c_clk)
@@ -179,11 +202,12 @@ let ck_n_to_late_ps = 1e12 * (c_late - c_ck_n)
 let late_to_wl_en_ps = 1e12 * (c_wl_en - c_late)
 let wl_en_to_wl_ps = 1e12 * (wr1 - c_wl_en)
 let wl_to_phase_s_ps = 1e12 * (ts1 - wr1)
+let dummy_lead_ps = 1e12 * (wr1 - c_dwl)
 let phase_s_to_l_ps = 1e12 * (c_phase_l - ts1)
 let phase_l_to_strobe_ps = 1e12 * (c_strobe - c_phase_l)
 let strobe_to_q_ps = 1e12 * (c_q - c_strobe)
 let clk_to_q_ps = 1e12 * (c_q - c_clk)
-print clk_to_ck_n_ps ck_n_to_late_ps late_to_wl_en_ps wl_en_to_wl_ps wl_to_phase_s_ps
+print clk_to_ck_n_ps ck_n_to_late_ps late_to_wl_en_ps wl_en_to_wl_ps wl_to_phase_s_ps dummy_lead_ps
 print phase_s_to_l_ps phase_l_to_strobe_ps strobe_to_q_ps clk_to_q_ps
 .endc
 .end

@@ -6,28 +6,37 @@
 .include ../spice/column_decoder.sp
 
 .subckt column_control clk write tm tm_n a1 a1_n a0 a0_n wl dwl pre_n we
-+ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n ck ck_n vdd vss
-xchain clk vdd write tm tm_n dwl ck ck_n pre_n wl_en dummy_en end_n we
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n vdd vss timing_chain
++ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 phase_s_n phase_l strobe_n ck ck_n vdd vss
+xchain clk vdd write tm tm_n dwl ck ck_n pre_n wl_en dummy_en we we_n
++ phase_s_n phase_l strobe_n vdd vss timing_chain
 xdummy dummy_en dwl vdd vss dummy_row
-xcol a1 a1_n a0 a0_n end_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
+xcol a1 a1_n a0 a0_n write sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
 xrowgate vss vss row vdd vss nor2
 xrowdrive row wl_en wl vdd vss wl_driver
 
 * enable inputs of the 15 other rows, 3.3 fF each, and the wl_en wire
 cwlen wl_en vss 60f
 
-* phase drivers of the other three slices, loaded by MN3, MP6 and the output latch's strobe gates
-xother1 tap_normal tap_test c_norm c_norm_n c_test c_test_n write write_n ck ck_n
-+ saen1 sap_n1 strobe1 vdd vss slice_timing
-xother2 tap_normal tap_test c_norm c_norm_n c_test c_test_n write write_n ck ck_n
-+ saen2 sap_n2 strobe2 vdd vss slice_timing
-xother3 tap_normal tap_test c_norm c_norm_n c_test c_test_n write write_n ck ck_n
-+ saen3 sap_n3 strobe3 vdd vss slice_timing
-csaen1 saen1 vss 3f
-csaen2 saen2 vss 3f
-csaen3 saen3 vss 3f
+* local phase buffers of the other three slices, loaded by MN3, the
+* isolation pair, MP6, and the output latch's strobe gates
+xother_s1 phase_s_n saen1 vdd vss inv
+xother_i1 phase_s_n isolate1 vdd vss inv4
+xother_s2 phase_s_n saen2 vdd vss inv
+xother_i2 phase_s_n isolate2 vdd vss inv4
+xother_s3 phase_s_n saen3 vdd vss inv
+xother_i3 phase_s_n isolate3 vdd vss inv4
+xother_l1 phase_l sap_n1 vdd vss inv
+xother_l2 phase_l sap_n2 vdd vss inv
+xother_l3 phase_l sap_n3 vdd vss inv
+xother_t1 strobe_n strobe1 vdd vss inv
+xother_t2 strobe_n strobe2 vdd vss inv
+xother_t3 strobe_n strobe3 vdd vss inv
+csaen1 saen1 vss 10f
+cisolate1 isolate1 vss 8f
+csaen2 saen2 vss 10f
+cisolate2 isolate2 vss 8f
+csaen3 saen3 vss 10f
+cisolate3 isolate3 vss 8f
 csap1 sap_n1 vss 3f
 csap2 sap_n2 vss 3f
 csap3 sap_n3 vss 3f
@@ -53,14 +62,9 @@ cpre pre_n vss 10f
 cwe we vss 8f
 cck ck vss 8f
 cck_n ck_n vss 8f
-ctapn tap_normal vss 8f
-ctapt tap_test vss 8f
-ccn c_norm vss 8f
-ccnn c_norm_n vss 8f
-cct c_test vss 8f
-cctn c_test_n vss 8f
-cwr write vss 8f
-cwrn write_n vss 8f
+cphase_s phase_s_n vss 8f
+cphase_l phase_l vss 8f
+cstrobe strobe_n vss 8f
 csel0 sel0 vss 8f
 csel1 sel1 vss 8f
 csel2 sel2 vss 8f

@@ -33,11 +33,11 @@ xdtmn tm tm_n vdd vss inv
 
 * control and decode: column select a1 = 0, the accessed row always selected
 xctrl clk vss tm tm_n vss vdd a0 a0_n wl dwl pre_n we sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n ck ck_n vdd vss column_control
++ phase_s_n phase_l strobe_n ck ck_n vdd vss column_control
 
 xcells bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl vss vdd vss column_array
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we vss tap_normal tap_test c_norm c_norm_n c_test c_test_n vss write_n ck ck_n q vdd vdd vdd vdd vss sense_slice
++ pre_n we vss phase_s_n phase_l strobe_n q vdd vdd vdd vdd vss sense_slice
 
 * next stage on q
 xload q qload vdd vss inv4

@@ -61,7 +61,16 @@ cq0 q0 vss 10f
 set num_threads=1
 save vin#branch vtiming#branch vdummy#branch vdecode#branch varray#branch
 + vprecharge#branch vsense#branch vout#branch q0 vdd_in
+
+* read energy by net, for the post tools/net_energy.py: the pull-up currents
+* and voltages of every net in the netlist that signoff assembled as run.sp.
+* ngspice's save takes at most 1000 words, so they go in one at a time.
+foreach vector `python3 $ROOT/tools/net_energy.py saves run.sp --reads 40n 60n 80n 100n --supplies vin vtiming vdummy vdecode varray vprecharge vsense vout`
+  save $vector
+end
 tran 20p 140n 0 1n
+set filetype=binary
+write energy_nets.raw
 let supply = v(vdd_in)[0]
 
 * Cycle k spans its clock rise at 20 + 20k ns to the next rise. Reads are

@@ -4,7 +4,7 @@ FLEST sense amplifier, phase S to phase L gap against the regeneration it must c
 .include ../spice/sense_slice.sp
 .include column_control.sp
 
-.param vdd=1.8 dv0=0.053
+.param vdd=1.8 dv0=0.023
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -23,7 +23,7 @@ xdtmn tm tm_n vdd vss inv
 
 * control and decode, column 0, the accessed row always selected
 xctrl clk vss tm tm_n vss vdd vss vdd wl dwl pre_n we sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n ck ck_n vdd vss column_control
++ phase_s_n phase_l strobe_n ck ck_n vdd vss column_control
 xwln wl wl_n vdd vss inv
 cwl wl vss 60f
 
@@ -36,7 +36,7 @@ vlow vdd blb0_src {dv0}
 xcell bl0_src blb0_src bl0 blb0 wl wl_n vdd vss colmux
 
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we vss tap_normal tap_test c_norm c_norm_n c_test c_test_n vss write_n ck ck_n q vdd vdd vdd vdd vss sense_slice
++ pre_n we vss phase_s_n phase_l strobe_n q vdd vdd vdd vdd vss sense_slice
 
 * bitline wire
 cbl0 bl0 vss 10f
@@ -57,28 +57,37 @@ xload q qload vdd vss inv4
 * own node levels, their VDSAT and gm stand for those of the slice's devices,
 * which the extraction renumbers so that they cannot be probed by name.
 vrepn repn 0 {vdd}
-xrepn repn repn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepn repn repn vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 vrepp repp 0 0
-xrepp repp repp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-+ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xrepp repp repp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 set num_threads=1
 let vdsat_keep = 0
 let gmn_keep = 0
 let gmp_keep = 0
-save xs.saen xs.sap_n xs.dl xs.dlb xs.xsa.tail sel0 vdd blb0_src
+save xs.saen xs.sap_n xs.dl xs.dlb xs.xsa.tail vdd blb0_src
 
-* trial read: the wordline and mux edges kick the split off dv0 by a few mV,
-* so the low source is moved by that error and the read repeated
+* Two trial reads: the mux and isolation pair pass only part of the source
+* split to the sense nodes by phase S, so the low source is scaled by the
+* ratio that each trial gives and the read repeated.
 tran 1p 8n 0 5p
 let dv0 = v(vdd)[0] - v(blb0_src)[0]
 let half = v(vdd)[0] / 2
 meas tran trial_s when v(xs.saen)=$&half rise=1
 let trial = v(xs.dl) - v(xs.dlb)
 meas tran trial_split find trial at=$&trial_s
-let corrected = 2 * dv0 - trial_split
+let corrected = dv0 * dv0 / trial_split
+alter vlow dc = $&corrected
+tran 1p 8n 0 5p
+let half = tran1.half
+let dv0 = tran1.dv0
+meas tran trial_s when v(xs.saen)=$&half rise=1
+let trial = v(xs.dl) - v(xs.dlb)
+meas tran trial_split find trial at=$&trial_s
+let corrected = tran1.corrected * dv0 / trial_split
 alter vlow dc = $&corrected
 tran 1p 8n 0 5p
 
@@ -87,10 +96,12 @@ let supply = v(vdd)[0]
 let half = supply / 2
 let split = v(xs.dl) - v(xs.dlb)
 
-* phases at the sense amplifier, and the mux letting go
+* Phases at the sense amplifier, and the isolation pair letting go, taken
+* where its gate is a threshold below the sense nodes.
 meas tran phase_s when v(xs.saen)=$&half rise=1
 meas tran phase_l when v(xs.sap_n)=$&half fall=1
-meas tran mux_off when v(sel0)=$&half fall=1
+let isolated = 2 * supply / 3
+meas tran mux_off when v(xs.saen)=$&isolated rise=1
 
 * sense nodes at both phases
 meas tran split_s find split at=$&phase_s

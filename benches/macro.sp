@@ -63,9 +63,23 @@ cq0 q0 vss 10f
 .control
 set num_threads=1
 save clk q3 q2 q1 q0 vmacro#branch pat tmv vdd
++ xflest.xcore.xslice0.saen xflest.xcore.xslice1.saen xflest.xcore.xslice2.saen xflest.xcore.xslice3.saen
 
 tran 20p 2.6u 0 1n
 wrdata macro.dat v(clk) v(q3) v(q2) v(q1) v(q0) i(vmacro) v(pat) v(tmv) v(vdd)
-rusage totcputime
+
+* phase S of the four slices in the first read
+let half = v(vdd)[0] / 2
+meas tran phase_s0 when v(xflest.xcore.xslice0.saen)=$&half rise=1
+meas tran phase_s1 when v(xflest.xcore.xslice1.saen)=$&half rise=1
+meas tran phase_s2 when v(xflest.xcore.xslice2.saen)=$&half rise=1
+meas tran phase_s3 when v(xflest.xcore.xslice3.saen)=$&half rise=1
+let phase_s = vector(4)
+let phase_s[0] = phase_s0
+let phase_s[1] = phase_s1
+let phase_s[2] = phase_s2
+let phase_s[3] = phase_s3
+let phase_s_skew_ps = 1e12 * (vecmax(phase_s) - vecmin(phase_s))
+print phase_s_skew_ps
 .endc
 .end

@@ -1,6 +1,7 @@
 FLEST sense amplifier offset, input-referred, by binary search
 .include ../spice/sense_slice.sp
 .include ../spice/column_decoder.sp
+.include ../spice/timing_chain.sp
 
 .param vdd=1.8
 vsupply vdd 0 {vdd}
@@ -13,31 +14,29 @@ x2 mid out vdd vss inv4
 .ends driver
 
 * one read: clock, precharge off and input on at 0.1 ns, input off at
-* 1.5 ns, the normal phase-S tap and the mux end at 1.8 ns
+* 1.5 ns, the normal phase-S tap at 1.8 ns
 vclk clk_src 0 pwl(0 0 0.1n 0 0.2n {vdd})
 vword word_src 0 pwl(0 0 0.1n 0 0.2n {vdd} 1.5n {vdd} 1.6n 0)
-vtap tap_src 0 pwl(0 {vdd} 1.8n {vdd} 1.9n 0)
-vmux mux_src 0 pwl(0 0 0.1n 0 0.2n {vdd} 1.8n {vdd} 1.9n 0)
+vtap tap_src 0 pwl(0 0 1.8n 0 1.9n {vdd})
 xdclk clk_src ck vdd vss driver
 xdclkn ck ck_n vdd vss inv4
 xdpre clk_src pre_n vdd vss driver
 xdword word_src word vdd vss driver
 xdwordn word word_n vdd vss inv
-xdtap tap_src tap_normal vdd vss driver
-xdmux mux_src mux_en vdd vss driver
+xdtap tap_src tap vdd vss driver
+xphase tap ck ck phase_s_n phase_l strobe_n vdd vss phase_generator
 
 * column 0 selected
-xcol vss vdd vss vdd mux_en sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
+xcol vss vdd vss vdd vss sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
 
 * input: a colmux cell joins bl0 and blb0 to sources that drop below vdd
-* by the search's split. Both sources let go before phase S, because the
-* column mux still conducts while the latch regenerates.
+* by the search's split. Both sources let go before phase S.
 vhigh vdd bl0_src 0
 vlow vdd blb0_src 0
 xinput bl0_src blb0_src bl0 blb0 word word_n vdd vss colmux
 
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n vss vss tap_normal vdd vdd vss vss vdd vss vdd ck ck_n q vdd vdd vdd vdd vss sense_slice
++ pre_n vss vss phase_s_n phase_l strobe_n q vdd vdd vdd vdd vss sense_slice
 
 * bitline wire
 cbl0 bl0 vss 10f
@@ -49,17 +48,29 @@ cblb2 blb2 vss 10f
 cbl3 bl3 vss 10f
 cblb3 blb3 vss 10f
 
-* the other three bits: their muxes on the select pair, and their phase
-* drivers, each loaded by its tail or head gate and strobe gates
+* the other three bits: their muxes on the select pair, and their local
+* phase buffers, each loaded as in the column benches
 xmux1 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
 xmux2 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
 xmux3 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
-xother1 tap_normal vdd vdd vss vss vdd vss vdd ck ck_n saen1 sap_n1 strobe1 vdd vss slice_timing
-xother2 tap_normal vdd vdd vss vss vdd vss vdd ck ck_n saen2 sap_n2 strobe2 vdd vss slice_timing
-xother3 tap_normal vdd vdd vss vss vdd vss vdd ck ck_n saen3 sap_n3 strobe3 vdd vss slice_timing
-csaen1 saen1 vss 3f
-csaen2 saen2 vss 3f
-csaen3 saen3 vss 3f
+xother_s1 phase_s_n saen1 vdd vss inv
+xother_i1 phase_s_n isolate1 vdd vss inv4
+xother_s2 phase_s_n saen2 vdd vss inv
+xother_i2 phase_s_n isolate2 vdd vss inv4
+xother_s3 phase_s_n saen3 vdd vss inv
+xother_i3 phase_s_n isolate3 vdd vss inv4
+xother_l1 phase_l sap_n1 vdd vss inv
+xother_l2 phase_l sap_n2 vdd vss inv
+xother_l3 phase_l sap_n3 vdd vss inv
+xother_t1 strobe_n strobe1 vdd vss inv
+xother_t2 strobe_n strobe2 vdd vss inv
+xother_t3 strobe_n strobe3 vdd vss inv
+csaen1 saen1 vss 10f
+cisolate1 isolate1 vss 8f
+csaen2 saen2 vss 10f
+cisolate2 isolate2 vss 8f
+csaen3 saen3 vss 10f
+cisolate3 isolate3 vss 8f
 csap1 sap_n1 vss 3f
 csap2 sap_n2 vss 3f
 csap3 sap_n3 vss 3f
@@ -71,8 +82,9 @@ cstrobe3 strobe3 vss 4f
 cpre pre_n vss 10f
 cck ck vss 8f
 cck_n ck_n vss 8f
-ctapn tap_normal vss 8f
-cmux mux_en vss 2f
+cphase_s phase_s_n vss 8f
+cphase_l phase_l vss 8f
+cstrobe strobe_n vss 8f
 csel0 sel0 vss 8f
 cseln0 sel_n0 vss 8f
 

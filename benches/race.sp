@@ -43,8 +43,8 @@ xlother8 vss clkb clk_n o8 o8_n vdd vss in_latch
 xlother9 vss clkb clk_n o9 o9_n vdd vss in_latch
 
 * timing in write mode, where a stray wordline would write its row
-xchain clkb vdd vdd vss vdd dwl ck ck_n pre_n wl_en dummy_en end_n we
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n vdd vss timing_chain
+xchain clkb vdd vdd vss vdd dwl ck ck_n pre_n wl_en dummy_en we we_n
++ phase_s_n phase_l strobe_n vdd vss timing_chain
 xdummy dummy_en dwl vdd vss dummy_row
 xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
@@ -84,12 +84,13 @@ cwl14 wl14 vss 80f
 cwl15 wl15 vss 80f
 
 * loads on the chain's outputs, as in the macro
-cpre pre_n vss 76f
-cend end_n vss 40f
-cck ck vss 50f
-cck_n ck_n vss 36f
-ctapn tap_normal vss 30f
-ctapt tap_test vss 30f
+cpre pre_n vss 58f
+cwe_n we_n vss 1f
+cck ck vss 8f
+cck_n ck_n vss 8f
+cphase_s phase_s_n vss 36f
+cphase_l phase_l vss 16f
+cstrobe strobe_n vss 16f
 
 .control
 set num_threads=1

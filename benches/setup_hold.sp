@@ -77,12 +77,12 @@ xld1 d1 clkb clk_n d1_l d1_ln vdd vss in_latch
 xld0 d0 clkb clk_n d0_l d0_ln vdd vss in_latch
 
 * control and decoders, as in flest_core
-xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en end_n we
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n vdd vss timing_chain
+xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en we we_n
++ phase_s_n phase_l strobe_n vdd vss timing_chain
 xdummy dummy_en dwl vdd vss dummy_row
 xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
-xcol a1_l a1_ln a0_l a0_ln end_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
+xcol a1_l a1_ln a0_l a0_ln write sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
 
 * Rows 3 and 7, the observed ones, carry a row's load as the dummy row
 * does: 8 cells on vss, whose 16 access channels invert as the wordline
@@ -125,26 +125,18 @@ cwl13 wl13 vss 64f
 cwl14 wl14 vss 64f
 cwl15 wl15 vss 64f
 
-* The four sense slices: each net carries four times the charge over a full
-* swing that one extracted slice takes at typ (bitlines at vdd, normal tap
-* selected), in fF a slice: pre_n 25.5 (precharge and amplifier
-* precharge), we 6.1 and d 11.1 (write driver), ck 8.4 and ck_n 2.6
-* (phase S, phase L and strobe gates), tap_normal 13.1 (its selector on),
-* tap_test 2.4 (off), c_norm 1.1, c_norm_n 1.4, c_test 1.2, c_test_n 1.4,
-* write 1.7, write_n 1.0 (selector gates), sel 2.3 and sel_n 4.3 (one mux).
-* The macro's wire capacitors of spice/flest.sp are added where it has one.
-cpre pre_n vss 112f
+* The four sense slices, in fF a slice from their gate widths: pre_n 12
+* (precharge and amplifier precharge), we 6.1 and d 11.1 (write driver),
+* the phase trunks 7, 2 and 2 (local buffers), sel 2.3 and sel_n 4.3 (one
+* mux). The macro's wire capacitors of spice/flest.sp are added where it has
+* one.
+cpre pre_n vss 58f
 cwe we vss 32f
-cck ck vss 42f
-cck_n ck_n vss 18f
-ctapn tap_normal vss 60f
-ctapt tap_test vss 18f
-ccn c_norm vss 12f
-ccnn c_norm_n vss 14f
-cct c_test vss 13f
-cctn c_test_n vss 14f
-cwr write vss 15f
-cwrn write_n vss 12f
+cck ck vss 8f
+cck_n ck_n vss 8f
+cphase_s phase_s_n vss 36f
+cphase_l phase_l vss 16f
+cstrobe strobe_n vss 16f
 csel0 sel0 vss 17f
 csel1 sel1 vss 17f
 csel2 sel2 vss 17f
@@ -164,7 +156,7 @@ cd0 d0_l vss 11f
 
 .control
 set num_threads=1
-save clk a4 a1 a0 d3 d2 d1 d0 wen dwl wl_en end_n
+save clk a4 a1 a0 d3 d2 d1 d0 wen dwl wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
 + a4_l a4_ln a1_l a1_ln a0_l a0_ln d3_l d2_l d1_l d0_l write read vdd srch
@@ -246,7 +238,7 @@ if search_on gt 0.5
   meas tran tr_up when v(wl7)=$&hi rise=1 > /dev/null
   meas tran tr_down when v(wl7)=$&hi fall=1 > /dev/null
   meas tran tr_off when v(wl7)=$&lo fall=1 > /dev/null
-  meas tran tr_endn when v(end_n)=$&half fall=1 > /dev/null
+  meas tran tr_endn when v(wl_en)=$&half fall=1 > /dev/null
   meas tran tr_wlen when v(wl_en)=$&half rise=1 > /dev/null
   let skew = tr_rise - tr_fall
   let t_clk = tr_clk
@@ -364,8 +356,8 @@ if search_on gt 0.5
         let win = (time ge (t_up + slack)) * (time le (t_down - slack))
         let okv = okv * (vecmin(v(wl7) * win + vdv * (1 - win)) gt hi)
 
-        * from row 7's start (10% of vdd) to the mux end, select 2 is on
-        * and the others are off, on both sides of the mux
+        * from row 7's start (10% of vdd) to the write's end, select 2 is
+        * on and the others are off, on both sides of the mux
         let win = (time ge t_acc) * (time le t_endn)
         let okv = okv * (vecmin(v(sel2) * win + vdv * (1 - win)) gt hi)
         let okv = okv * (vecmax(v(sel_n2) * win) lt lo)

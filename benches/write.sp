@@ -35,11 +35,11 @@ xdtmn tm tm_n vdd vss inv
 
 * control and decode: read low, write high, the accessed row always selected
 xctrl clk vdd tm tm_n a1 a1_n a0 a0_n wl dwl pre_n we sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n ck ck_n vdd vss column_control
++ phase_s_n phase_l strobe_n ck ck_n vdd vss column_control
 
 xcells bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl vss vdd vss column_array
 xs bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we d tap_normal tap_test c_norm c_norm_n c_test c_test_n vdd write_n ck ck_n q vdd vdd vdd vdd vss sense_slice
++ pre_n we d phase_s_n phase_l strobe_n q vdd vdd vdd vdd vss sense_slice
 
 * next stage on q
 xload q qload vdd vss inv4
@@ -139,6 +139,14 @@ let test_end_shift_ps = 1e12 * (wf3 - wf1 - 40n)
 print test_end_shift_ps
 let test_end_shift_ps = 1e12 * (wf4 - wf2 - 40n)
 print test_end_shift_ps
+
+* the first write pulls blb0 to ground; the precharge restores it to 90%
+* of vdd after the clock falls
+let restored = 0.9 * v(vdd)[0]
+meas tran clock_fall when v(clk)=$&half fall=1
+meas tran restore_t when v(blb0)=$&restored rise=1 td=$&wf1
+let precharge_restore_ps = 1e12 * (restore_t - clock_fall)
+print precharge_restore_ps
 
 let write_failures = (held1 lt 0) + (held2 gt 0) + (held3 lt 0) + (held4 gt 0)
 let write_window_ps = 1e12 * (wf1 - wr1)

@@ -82,3 +82,148 @@ control:
      - wl_en straight from the end selector, ending the wordline two gates sooner (not kept: the share reached 60.9% at disturb_hot)
      - 5.15
 
+By net
+------
+
+The energy bench also splits a read by net. Just before its transient the
+deck runs ``tools/net_energy.py saves`` on the netlist that signoff
+assembled in the run's folder (``run.sp`` and ``cells.spice``), so the drawn
+slice comes from its extraction and the other blocks from their schematics.
+The tool flattens it as ngspice does and finds each net's pull-ups: every
+transistor whose channel runs onto the net from a supply that the bench
+sums, or from a node between pfets in series that hangs from one (the nor2
+stacks, the sense amplifier's head). Their currents and the nets' voltages
+are saved, and the bench's post, ``tools/net_energy.py report``, takes reads
+1 to 3 from clock rise to clock rise, as read_energy_pj does.
+
+A pass device with a signal net at each end draws nothing from a supply,
+so the charge it carries counts on the net whose pull-up supplied it. The
+column mux's charge, for example, is on the bitlines, and the output of a
+transmission-gate selector is part of its tap line.
+
+Each net gets these figures, as the mean of the three reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - energy (pJ)
+     - charge through the net's pull-ups times their supply voltage
+   * - switched capacitance (fF)
+     - that charge over the net's swing, so a net that rises twice in a
+       read shows twice its capacitance (left blank below 10 mV of swing)
+   * - swing (V)
+     - the net's highest less its lowest voltage in the read, which
+       overshoot can take a little over vdd
+
+The groups are the table ``GROUPS`` at the top of the tool, written as
+patterns of flat net names (``xcore.xslice*.dl``) and of the instance paths
+of the pull-ups' cells (``xcore.xcol.*``). A net belongs to the first group
+that matches it, so when the design renames a net or a block, that table is
+the one place to edit. The drawn slice is flat, so its nets are matched by
+name alone. What no group claims is printed as its own line, and the report
+fails when all the nets together are more than 0.05 pJ away from the
+bench's read_energy_pj.
+
+Note that ngspice gives a BSIM4 channel current
+(``@m.<path>.msky130_fd_pr__pfet_01v8[id]``) as a magnitude flowing from
+the higher end of the channel to the lower, whichever terminal the netlist
+calls the drain, so the tool takes the direction from the voltages at the
+two ends. ngspice's ``save`` also takes at most 1000 words, so the deck
+saves the vectors one at a time.
+
+On the design of commit 841312d (``signoff sim signoff/flest.toml energy
+--corner typ``), the nets add up to 6.590 pJ against the bench's 6.589 pJ,
+and the nets that no group claims (the cells' storage nodes and the write
+drivers) take 0.0001 pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Read energy (pJ)
+     - Budget (pJ)
+   * - clock buffers and input latches
+     - 0.206
+     - 0.20
+   * - ck, ck_n and pre_n
+     - 0.943
+     - 0.45
+   * - chain, tap lines, wl_en and the wordline end
+     - 1.167
+     - 0.35
+   * - phase generation and the slices' phase buffers
+     - 1.160
+     - 0.35
+   * - column decoder and mux selects
+     - 0.246
+     - 0.15
+   * - row decoder, wordline and dummy wordline
+     - 0.546
+     - 0.30
+   * - bitlines and precharge
+     - 0.824
+     - 0.30
+   * - sense amplifiers and sense nodes
+     - 0.794
+     - 0.30
+   * - output latches and q
+     - 0.703
+     - 0.40
+   * - total
+     - 6.590
+     - 2.80
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Read energy (pJ)
+     - Switched capacitance (fF)
+     - Swing (V)
+   * - xcore.pre_n
+     - 0.422
+     - 127.7
+     - 1.835
+   * - xcore.tap_normal
+     - 0.290
+     - 86.9
+     - 1.855
+   * - xcore.wl_en
+     - 0.231
+     - 69.9
+     - 1.836
+   * - xcore.wl0
+     - 0.230
+     - 71.0
+     - 1.801
+   * - xcore.dwl
+     - 0.225
+     - 68.4
+     - 1.829
+   * - xcore.ck
+     - 0.219
+     - 66.4
+     - 1.835
+   * - xcore.end_n
+     - 0.140
+     - 42.4
+     - 1.833
+   * - xcore.ck_n
+     - 0.130
+     - 39.6
+     - 1.831
+   * - xcore.xchain.pre_x
+     - 0.107
+     - 32.1
+     - 1.849
+   * - xcore.xslice3.dlb
+     - 0.103
+     - 38.7
+     - 1.485
+
+The saved currents cost no CPU that we could tell from the machine's noise.
+In three pairs of runs side by side, ngspice took 245, 253 and 280 s of user
+time on the bench with them and 309, 272 and 275 s on the bench without, and
+the bench's own figures came out identical.

@@ -2,8 +2,8 @@
 
 # device sizes, W and L in um
 array set size {
-    precharge.MPT    {0.84 0.15}
-    precharge.MPC    {0.84 0.15}
+    precharge.MPT    {0.42 0.15}
+    precharge.MPC    {0.42 0.15}
     precharge.MEQ    {0.42 0.15}
     colmux.MNT       {0.84 0.15}
     colmux.MNC       {0.84 0.15}
@@ -15,17 +15,20 @@ array set size {
     write_driver.MNT2 {1.68 0.15}
     write_driver.MNC1 {1.68 0.15}
     write_driver.MNC2 {1.68 0.15}
+    isolation.MPT    {1.68 0.15}
+    isolation.MPC    {1.68 0.15}
     sense_amp.MN1A   {2 0.5}
     sense_amp.MN1B   {2 0.5}
     sense_amp.MN2A   {2 0.5}
     sense_amp.MN2B   {2 0.5}
-    sense_amp.MN3    {2 0.15}
-    sense_amp.MP4    {1 0.5}
-    sense_amp.MP5    {1 0.5}
+    sense_amp.MN3    {1 0.15}
+    sense_amp.MP4    {0.42 0.15}
+    sense_amp.MP5    {0.42 0.15}
     sense_amp.MP6    {2 0.15}
-    sense_amp.MPT    {0.84 0.15}
-    sense_amp.MPC    {0.84 0.15}
-    sense_amp.MEQ    {0.84 0.15}
+    sense_amp.MPD    {2.2 0.15}
+    sense_amp.MPT    {0.42 0.15}
+    sense_amp.MPC    {0.42 0.15}
+    sense_amp.MEQ    {0.42 0.15}
     out_latch.MPT    {0.42 0.15}
     out_latch.MNT    {0.84 0.15}
     out_latch.MPC    {0.42 0.15}
@@ -48,22 +51,10 @@ array set size {
     out_latch.MNL4   {0.84 0.15}
     out_latch.MPQ    {1.68 0.15}
     out_latch.MNQ    {0.84 0.15}
-    tap_select.MNN   {0.84 0.15}
-    tap_select.MPN   {0.84 0.15}
-    tap_select.MNT   {0.84 0.15}
-    tap_select.MPT   {0.84 0.15}
-    tap_select.MNW   {0.84 0.15}
-    tap_select.MPW   {0.84 0.15}
-    nand2.MPA        {0.84 0.15}
-    nand2.MPB        {0.84 0.15}
-    nand2.MNA        {0.84 0.15}
-    nand2.MNB        {0.84 0.15}
-    nor2.MPA         {1.68 0.15}
-    nor2.MPB         {1.68 0.15}
-    nor2.MNA         {0.42 0.15}
-    nor2.MNB         {0.42 0.15}
     inv.MP           {0.84 0.15}
     inv.MN           {0.42 0.15}
+    inv4.MP          {3.36 0.15}
+    inv4.MN          {1.68 0.15}
 }
 
 # The pair's end dummies copy its fingers, so they follow MN1A.
@@ -74,7 +65,8 @@ set column 2.8
 # Rows, bottom to top: name, kind, rail net, devices per column (0: packed), facing,
 # and devices as {size key, drain, gate, source}, or {space N} for N empty places.
 # A row that faces down is drawn upside down over the row below it, and the two
-# share one channel.
+# share one channel. The pair's fingers alternate in direction, so neighbours share
+# the tail, dlb and MN2's gate, and dl and dlb keep three stubs each.
 set rows {
     precharge_b p vdd_precharge 1 up {
         {precharge.MEQ bl0 pre_n blb0}
@@ -89,126 +81,102 @@ set rows {
         {precharge.MPT bl3 pre_n vdd_precharge} {precharge.MPC blb3 pre_n vdd_precharge}
     }
     mux_n n vss 2 up {
-        {colmux.MNT dl sel0 bl0} {colmux.MNC dlb sel0 blb0}
-        {colmux.MNT dl sel1 bl1} {colmux.MNC dlb sel1 blb1}
-        {colmux.MNT dl sel2 bl2} {colmux.MNC dlb sel2 blb2}
-        {colmux.MNT dl sel3 bl3} {colmux.MNC dlb sel3 blb3}
+        {colmux.MNT db sel0 bl0} {colmux.MNC dbb sel0 blb0}
+        {colmux.MNT db sel1 bl1} {colmux.MNC dbb sel1 blb1}
+        {colmux.MNT db sel2 bl2} {colmux.MNC dbb sel2 blb2}
+        {colmux.MNT db sel3 bl3} {colmux.MNC dbb sel3 blb3}
     }
     mux_p p vdd 2 down {
-        {colmux.MPT dl sel_n0 bl0} {colmux.MPC dlb sel_n0 blb0}
-        {colmux.MPT dl sel_n1 bl1} {colmux.MPC dlb sel_n1 blb1}
-        {colmux.MPT dl sel_n2 bl2} {colmux.MPC dlb sel_n2 blb2}
-        {colmux.MPT dl sel_n3 bl3} {colmux.MPC dlb sel_n3 blb3}
+        {colmux.MPT db sel_n0 bl0} {colmux.MPC dbb sel_n0 blb0}
+        {colmux.MPT db sel_n1 bl1} {colmux.MPC dbb sel_n1 blb1}
+        {colmux.MPT db sel_n2 bl2} {colmux.MPC dbb sel_n2 blb2}
+        {colmux.MPT db sel_n3 bl3} {colmux.MPC dbb sel_n3 blb3}
     }
-    write_n n vss 0 up {
-        {out_latch.MNT nt dl vss}
-        {write_driver.MNT2 xt d_n vss}
-        {write_driver.MNT1 dl we xt}
-        {write_driver.MNI d_n d vss}
-        {write_driver.MNC1 xc we dlb}
-        {write_driver.MNC2 vss d xc}
-        {out_latch.MNC nc dlb vss}
-    }
-    out_p1 p vdd_out 0 down {
-        {out_latch.MPT nt dl vdd_out}
+    write_p p vdd 0 up {
         {space 4}
+        {write_driver.MPI d_n d vdd}
+    }
+    write_n n vss 0 down {
+        {space 2}
+        {write_driver.MNT2 xt d_n vss}
+        {write_driver.MNT1 db we xt}
+        {write_driver.MNI d_n d vss}
+        {write_driver.MNC1 xc we dbb}
+        {write_driver.MNC2 vss d xc}
+    }
+    output_n n vss 0 up {
+        {out_latch.MNL1 xl1 set_n qi}
+        {out_latch.MNL2 vss qi_n xl1}
+        {out_latch.MNQ q qi_n vss}
+        {out_latch.MNL3 xl2 reset_n qi_n}
+        {out_latch.MNL4 vss qi xl2}
+    }
+    output_p p vdd_out 0 down {
+        {out_latch.MPL1 qi set_n vdd_out}
+        {out_latch.MPL2 vdd_out qi_n qi}
+        {out_latch.MPQ q qi_n vdd_out}
+        {out_latch.MPL3 qi_n reset_n vdd_out}
+        {out_latch.MPL4 vdd_out qi qi_n}
+    }
+    latch_p p vdd_out 0 up {
+        {out_latch.MPS1 set_n strobe vdd_out}
+        {out_latch.MPS2 vdd_out nc set_n}
+        {out_latch.MPT nt dl vdd_out}
+        {space 2}
         {out_latch.MPC nc dlb vdd_out}
+        {out_latch.MPR2 reset_n nt vdd_out}
+        {out_latch.MPR1 vdd_out strobe reset_n}
+    }
+    latch_n n vss 0 down {
+        {out_latch.MNS1 xs strobe set_n}
+        {out_latch.MNS2 vss nc xs}
+        {out_latch.MNT nt dl vss}
+        {space 2}
+        {out_latch.MNC nc dlb vss}
+        {out_latch.MNR2 xr nt vss}
+        {out_latch.MNR1 reset_n strobe xr}
     }
     pair n vss 0 up {
         {sense_amp.dummy vss vss vss}
         {sense_amp.MN1A tail dlb dl}
         {sense_amp.MN2A dlb dl tail}
-        {sense_amp.MN2B dlb dl tail}
-        {sense_amp.MN1B tail dlb dl}
+        {sense_amp.MN2B tail dl dlb}
+        {sense_amp.MN1B dl dlb tail}
         {sense_amp.dummy vss vss vss}
     }
     sense_p p vdd 0 down {
         {sense_amp.MP6 head sap_n vdd}
-        {sense_amp.MPT dl pre_n vdd}
-        {sense_amp.MP4 dl dlb head}
-        {write_driver.MPI d_n d vdd}
+        {isolation.MPT dl isolate db}
+        {sense_amp.MP4 head dlb dl}
         {sense_amp.MP5 dlb dl head}
-        {sense_amp.MPC dlb pre_n vdd}
-        {sense_amp.MEQ dl pre_n dlb}
+        {sense_amp.MPC vdd pre_n dlb}
+        {sense_amp.MPT dl pre_n vdd}
+        {sense_amp.MEQ dlb pre_n dl}
+        {isolation.MPC dbb isolate dlb}
+        {sense_amp.MPD head phase_l head}
     }
-    timing_n2 n vss 0 up {
-        {nor2.MNB strobe0 ck_n vss}
-        {nor2.MNA vss sap_n strobe0}
-        {nand2.MNA phl_x gap4 sap_n}
-        {nand2.MNB vss ck phl_x}
-        {inv.MN gap4 gap3 vss}
-        {inv.MN gap3 gap2 vss}
+    buffer_n n vss 0 up {
         {sense_amp.MN3 tail saen vss}
+        {inv.MN saen phase_s_n vss}
+        {inv4.MN isolate phase_s_n vss}
+        {inv.MN sap_n phase_l vss}
+        {inv.MN strobe strobe_n vss}
     }
-    timing_p2 p vdd_timing 0 down {
-        {nor2.MPB st_x ck_n strobe0}
-        {nor2.MPA vdd_timing sap_n st_x}
-        {nand2.MPA vdd_timing gap4 sap_n}
-        {nand2.MPB vdd_timing ck sap_n}
-        {inv.MP gap4 gap3 vdd_timing}
-        {inv.MP gap3 gap2 vdd_timing}
-    }
-    timing_p1 p vdd_timing 0 up {
-        {nand2.MPB saen_n ck vdd_timing}
-        {nand2.MPA vdd_timing tap saen_n}
-        {tap_select.MPW vss write_n tap}
-        {tap_select.MPT tap c_test_n tap_test}
-        {tap_select.MPN tap_normal c_norm_n tap}
-        {inv.MP saen saen_n vdd_timing}
-        {inv.MP gap1 saen vdd_timing}
-        {inv.MP gap2 gap1 vdd_timing}
-    }
-    timing_n1 n vss 0 down {
-        {nand2.MNB phs_x ck vss}
-        {nand2.MNA saen_n tap phs_x}
-        {tap_select.MNW vss write tap}
-        {tap_select.MNT tap c_test tap_test}
-        {tap_select.MNN tap_normal c_norm tap}
-        {inv.MN saen saen_n vss}
-        {inv.MN gap1 saen vss}
-        {inv.MN gap2 gap1 vss}
-    }
-    out_n1 n vss 0 up {
-        {inv.MN strobe1 strobe0 vss}
-        {inv.MN strobe strobe1 vss}
-        {out_latch.MNS2 xs nc vss}
-        {out_latch.MNS1 set_n strobe xs}
-        {out_latch.MNR1 xr strobe reset_n}
-        {out_latch.MNR2 vss nt xr}
-    }
-    strobe_p p vdd_timing 0 down {
-        {inv.MP strobe1 strobe0 vdd_timing}
-        {inv.MP strobe strobe1 vdd_timing}
-    }
-    out_p2 p vdd_out 0 up {
-        {out_latch.MPL1 qi set_n vdd_out}
-        {out_latch.MPL2 vdd_out qi_n qi}
-        {out_latch.MPS2 set_n nc vdd_out}
-        {out_latch.MPS1 vdd_out strobe set_n}
-        {out_latch.MPR1 reset_n strobe vdd_out}
-        {out_latch.MPR2 vdd_out nt reset_n}
-        {out_latch.MPL3 qi_n reset_n vdd_out}
-        {out_latch.MPL4 vdd_out qi qi_n}
-    }
-    out_n2 n vss 0 down {
-        {out_latch.MNL1 xl1 set_n qi}
-        {out_latch.MNL2 vss qi_n xl1}
-        {out_latch.MNQ q qi_n vss}
-        {space 3}
-        {out_latch.MNL3 xl2 reset_n qi_n}
-        {out_latch.MNL4 vss qi xl2}
-    }
-    out_p3 p vdd_out 0 up {
-        {out_latch.MPQ q qi_n vdd_out}
+    buffer_p p vdd_timing 0 down {
+        {space 1}
+        {inv.MP saen phase_s_n vdd_timing}
+        {inv4.MP isolate phase_s_n vdd_timing}
+        {inv.MP sap_n phase_l vdd_timing}
+        {inv.MP strobe strobe_n vdd_timing}
     }
 }
 
 set ports {bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-    pre_n we d tap_normal tap_test c_norm c_norm_n c_test c_test_n write write_n ck ck_n q
-    vdd vdd_precharge vdd_timing vdd_out vss}
+    pre_n we d phase_s_n phase_l strobe_n q vdd vdd_precharge vdd_timing vdd_out vss}
 
-# Signoff probes only labelled nets, so the sense nodes and the phases carry labels that are no ports.
-set probes {dl dlb saen sap_n}
+# Signoff probes only labelled nets, so the sense nodes, the data lines and the phases
+# carry labels that are no ports.
+set probes {dl dlb db dbb saen isolate sap_n strobe head}
 
 # grid
 set trunk_pitch 0.64
@@ -220,19 +188,22 @@ set rail_to_diffusion 0.7
 set channel_margin 0.2
 
 # Bitline trunks sit over their own columns, so the array's bitlines drop straight onto them.
-# The data lines take slots mirrored about the middle, and pre_n, which runs beside both
-# over the sense rows, takes the middle one.
+# The sense nodes take slots mirrored about the middle, and pre_n, which runs between them
+# over the sense rows, takes the middle one. The data lines sit between the bitline trunks
+# of the outer columns, so each has the same neighbours.
 for {set i 0} {$i < 4} {incr i} {
     set prefer(bl$i) [expr {$i * $column + 0.4}]
     set prefer(blb$i) [expr {$i * $column + 1.68}]
 }
-set prefer(dl) [expr {$width / 2.0 - 3 * $trunk_pitch}]
-set prefer(dlb) [expr {$width / 2.0 + 3 * $trunk_pitch}]
+set prefer(dl) [expr {$width / 2.0 - 4 * $trunk_pitch}]
+set prefer(dlb) [expr {$width / 2.0 + 4 * $trunk_pitch}]
+set prefer(db) [expr {($prefer(bl0) + $prefer(blb0)) / 2.0}]
+set prefer(dbb) [expr {($prefer(bl3) + $prefer(blb3)) / 2.0}]
 set prefer(pre_n) [expr {$width / 2.0}]
 set keep_clear {dl dlb}
 
-# The phases and the gap take their trunk slots before the other inner nets.
-set timed {saen sap_n tap gap1 gap2 gap3 gap4 strobe}
+# The phases take their trunk slots before the other inner nets.
+set timed {saen isolate sap_n strobe}
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
@@ -367,7 +338,7 @@ proc lay_row {r y0 draw} {
         foreach {tx net} [list $left $source $right $drain] {
             if {$net eq $rail} {
                 if {$draw} {rect metal1 [expr {$tx - 0.115}] [expr {$y0 + 0.16}] [expr {$tx + 0.115}] [expr {$bottom + 0.1}]}
-            } elseif {$tx == $left && $net eq $last_drain && $net ni $::keep_clear} {
+            } elseif {$tx == $left && $net eq $last_drain} {
                 if {$draw} {rect metal1 [expr {$last_drain_x - 0.115}] [expr {$diffusion_top - 0.29}] [expr {$tx + 0.115}] [expr {$diffusion_top - 0.03}]}
             } else {
                 if {$draw} {via1 $tx [expr {$diffusion_top - 0.16}] 0}
@@ -380,7 +351,7 @@ proc lay_row {r y0 draw} {
                 rect metal1 [expr {$left - 0.115}] [expr {$gate_y - 0.13}] $centre [expr {$gate_y + 0.13}]
                 rect metal1 [expr {$left - 0.115}] [expr {$diffusion_top - 0.2}] [expr {$left + 0.115}] $gate_y
             }
-        } elseif {$gate eq $last_gate && $gate ni $::keep_clear} {
+        } elseif {$gate eq $last_gate} {
             if {$draw} {rect metal1 [expr {$last_gate_x - 0.16}] [expr {$gate_y - 0.13}] $centre [expr {$gate_y + 0.13}]}
             set last_gate_x $centre
         } else {
@@ -494,7 +465,7 @@ foreach net $all_nets {
 for {set k 0} {$k < $trunk_count} {incr k} {set slot_use($k) {}}
 
 # Each trunk that runs beside another over the same rows costs as much as a slot and
-# a half of distance, and one beside a data line four times that.
+# a half of distance, and one beside a sense node four times that.
 proc overlaps {low high others} {
     set found {}
     foreach other $others {
@@ -559,7 +530,7 @@ for {set c 0} {$c < $channel_count} {incr c} {
 
 # Tracks. Where a stub from the row below and one from the row above meet in x,
 # the lower row's net takes the lower track, so the two stubs never overlap.
-# The two data lines never take neighbouring tracks.
+# The two sense nodes never take neighbouring tracks.
 proc track_free {c net t low high} {
     foreach other $::placed {
         if {$other eq $net} continue
@@ -593,7 +564,7 @@ for {set c 0} {$c < $channel_count} {incr c} {
             }
         }
     }
-    # Nets that only rise from the lower row take their tracks first.
+    # nets by the rows they come from
     set placed {}
     set rising {}
     set rest {}
@@ -604,8 +575,32 @@ for {set c 0} {$c < $channel_count} {incr c} {
         }
         if {$from_above} {lappend rest $net} else {lappend rising $net}
     }
+    # The sense nodes take their tracks on the side of the channel that their trunks leave
+    # from, which keeps the trunks short. Going down, they are placed before the nets that
+    # only rise from the lower row, so one of those (the pair's tail) takes the track that
+    # must stay between them and the channel is a track lower. The nets that only come
+    # down from the upper row keep above them wherever they run alongside. Going up, the
+    # sense nodes are placed last and lifted.
     set by_left {apply {{a b} {expr {[lindex $::extent($a) 0] < [lindex $::extent($b) 0] ? -1 : 1}}}}
-    set pending [concat [lsort -command $by_left $rising] [lsort -command $by_left $rest]]
+    set clear {}
+    set others {}
+    set leaves_up 0
+    foreach net [lsort -command $by_left $rest] {
+        if {$net ni $keep_clear} {
+            lappend others $net
+            continue
+        }
+        lappend clear $net
+        if {[lindex $span($net) 1] > [tcl::mathfunc::max {*}$channel_rows($c)]} {set leaves_up 1}
+    }
+    set lifted {}
+    if {$leaves_up} {
+        set pending [concat [lsort -command $by_left $rising] $others $clear]
+        set lifted $clear
+        set clear {}
+    } else {
+        set pending [concat $clear [lsort -command $by_left $rising] $others]
+    }
     while {[llength $pending]} {
         set progress 0
         foreach net $pending {
@@ -617,6 +612,15 @@ for {set c 0} {$c < $channel_count} {incr c} {
             }
             if {!$ready} continue
             lassign $extent($net) low high
+            set from_below 0
+            foreach stub $stubs($c) {
+                if {[lindex $stub 0] eq $net && [lindex $stub 3] eq "up"} {set from_below 1}
+            }
+            foreach other $clear {
+                if {$from_below || $other ni $placed} continue
+                lassign $track($c,$other) ot olow ohigh
+                if {!($high + 0.35 <= $olow || $low >= $ohigh + 0.35)} {set floor [expr {max($floor, $ot + 1)}]}
+            }
             for {set t $floor} {![track_free $c $net $t $low $high]} {incr t} {}
             set track($c,$net) [list $t $low $high]
             lappend placed $net
@@ -629,13 +633,14 @@ for {set c 0} {$c < $channel_count} {incr c} {
     foreach net $placed {set count [expr {max($count, [lindex $track($c,$net) 0] + 1)}]}
     set track_count($c) $count
 
-    # A net whose stubs all come down from the upper row moves up as far as it may.
+    # A net whose stubs all come down from the upper row moves up as far as it may,
+    # and so does a sense node whose trunk goes up.
     foreach net [lreverse $placed] {
         set from_below 0
         foreach stub $stubs($c) {
             if {[lindex $stub 0] eq $net && [lindex $stub 3] eq "up"} {set from_below 1}
         }
-        if {$from_below} continue
+        if {$from_below && $net ni $lifted} continue
         lassign $track($c,$net) t low high
         set ceiling [expr {$count - 1}]
         foreach other $placed {
@@ -694,7 +699,18 @@ for {set r 0} {$r < $row_count} {incr r} {
         }
         set ty [expr {$first_track($c) + [lindex $track($c,$net) 0] * $track_pitch}]
         rect metal2 [expr {$x - 0.14}] [expr {min($y, $ty - 0.19)}] [expr {$x + 0.14}] [expr {max($y, $ty + 0.19)}]
-        via2 $x $ty
+        # Stubs of one net from both rows that land closer than two vias allow share one via.
+        set shared 0
+        if {[info exists landed($c,$net)]} {
+            foreach other $landed($c,$net) {
+                if {abs($other - $x) > 0.01 && abs($other - $x) < 0.42} {
+                    rect metal2 [expr {min($other, $x) - 0.14}] [expr {$ty - 0.19}] [expr {max($other, $x) + 0.14}] [expr {$ty + 0.19}]
+                    set shared 1
+                }
+            }
+        }
+        if {!$shared} {via2 $x $ty}
+        lappend landed($c,$net) $x
     }
 }
 foreach key [array names line_ends] {
@@ -753,6 +769,8 @@ foreach net [array names trunk] {
     }
     set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    # A supply on one rail still gets a stub of trunk for its label, long enough for metal4's minimum area.
+    if {$high - $low < 0.8} {set high [expr {$low + 0.8}]}
     rect metal4 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
     set trunk_top($net) $high
 }

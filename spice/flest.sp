@@ -35,14 +35,14 @@ xld1 d1 clkb clk_n d1_l d1_ln vdd_in vss in_latch
 xld0 d0 clkb clk_n d0_l d0_ln vdd_in vss in_latch
 
 * control
-xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en end_n we
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n vdd_timing vss timing_chain
+xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en we we_n
++ phase_s_n phase_l strobe_n vdd_timing vss timing_chain
 xdummy dummy_en dwl vdd_dummy vss dummy_row
 
 * decoders
 xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decode vss row_decoder
-xcol a1_l a1_ln a0_l a0_ln end_n sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd_decode vss column_decoder
+xcol a1_l a1_ln a0_l a0_ln write sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd_decode vss column_decoder
 
 xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
@@ -50,16 +50,16 @@ xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 
 * bit i in columns 4i to 4i+3
 xslice0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we d0_l tap_normal tap_test c_norm c_norm_n c_test c_test_n write write_n ck ck_n q0
++ pre_n we d0_l phase_s_n phase_l strobe_n q0
 + vdd_sense vdd_precharge vdd_timing vdd_out vss sense_slice
 xslice1 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we d1_l tap_normal tap_test c_norm c_norm_n c_test c_test_n write write_n ck ck_n q1
++ pre_n we d1_l phase_s_n phase_l strobe_n q1
 + vdd_sense vdd_precharge vdd_timing vdd_out vss sense_slice
 xslice2 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we d2_l tap_normal tap_test c_norm c_norm_n c_test c_test_n write write_n ck ck_n q2
++ pre_n we d2_l phase_s_n phase_l strobe_n q2
 + vdd_sense vdd_precharge vdd_timing vdd_out vss sense_slice
 xslice3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
-+ pre_n we d3_l tap_normal tap_test c_norm c_norm_n c_test c_test_n write write_n ck ck_n q3
++ pre_n we d3_l phase_s_n phase_l strobe_n q3
 + vdd_sense vdd_precharge vdd_timing vdd_out vss sense_slice
 
 * wires across the macro, at 0.18 fF/um
@@ -67,14 +67,9 @@ cpre pre_n vss 10f
 cwe we vss 8f
 cck ck vss 8f
 cck_n ck_n vss 8f
-ctapn tap_normal vss 8f
-ctapt tap_test vss 8f
-ccn c_norm vss 8f
-ccnn c_norm_n vss 8f
-cct c_test vss 8f
-cctn c_test_n vss 8f
-cwr write vss 8f
-cwrn write_n vss 8f
+cphase_s phase_s_n vss 8f
+cphase_l phase_l vss 8f
+cstrobe strobe_n vss 8f
 csel0 sel0 vss 8f
 csel1 sel1 vss 8f
 csel2 sel2 vss 8f

@@ -1,11 +1,12 @@
-* Timing chain: gated clock, wordline enable, precharge, and the inverter
-* chain from the dummy wordline with its taps.
-.subckt timing_chain clk en write tm tm_n dwl ck ck_n pre_n wl_en dummy_en end_n we
-+ tap_normal tap_test c_norm c_norm_n c_test c_test_n write_n vdd vss
+* Timing chain: gated clock, wordline enable, precharge, the inverter chain
+* from the dummy wordline with its taps, and the one phase generator of the
+* four slices.
+.subckt timing_chain clk en write tm tm_n dwl ck ck_n pre_n wl_en dummy_en we we_n
++ phase_s_n phase_l strobe_n vdd vss
 
 * gated clock
 xck clk en ck_n vdd vss nand2
-xckb ck_n ck vdd vss inv8
+xckb ck_n ck vdd vss inv4
 
 * late clock: wl_en waits for the predecoder and the row nor2 to settle
 xlate1 ck_n late vdd vss inv
@@ -17,8 +18,8 @@ xpd1 ck pd1 vdd vss inv
 xpd2 pd1 pd2 vdd vss inv
 xpd3 pd2 pd3 vdd vss inv
 xpd4 pd3 pd4 vdd vss inv
-xpreg ck pd4 pre_x vdd vss nor2_wide
-xpre pre_x pre_n vdd vss inv8
+xpreg ck pd4 pre_x vdd vss nor2
+xpre pre_x pre_n vdd vss inv4
 
 * dummy enable: high through the whole high phase, so the chain holds
 xdummy vss ck_late_n dummy_en vdd vss nor2
@@ -34,18 +35,19 @@ xs4 s3 s4 vdd vss inv
 xs5 s4 s5 vdd vss inv
 xs6 s5 s6 vdd vss inv
 xs7 s6 s7 vdd vss inv
-xs8 s7 s8 vdd vss inv
+* past the normal tap the chain runs in writes only
+xs8 s7 write s8 vdd vss nand2
 xs9 s8 s9 vdd vss inv
 xs10 s9 s10 vdd vss inv
 xs11 s10 s11 vdd vss inv
 xs12 s11 s12 vdd vss inv
 xs13 s12 s13 vdd vss inv
 
-* tap lines to the four slices and the end selector, each a stage beside
-* the chain, so a chain node carries the same load in every mode
+* tap lines, each a stage beside the chain, so a chain node carries the
+* same load in every mode
 xtapt s1 tap_test vdd vss inv4
 xtapn s7 tap_normal vdd vss inv4
-xtapw s13 tap_write vdd vss inv4
+xtapw s13 tap_write vdd vss inv
 
 * mode: normal and test read taps, write tap
 xcn write tm c_norm vdd vss nor2
@@ -54,13 +56,17 @@ xcni c_norm c_norm_n vdd vss inv
 xcti c_test c_test_n vdd vss inv
 xwi write write_n vdd vss inv
 
-* wordline and mux end on the tap line of phase S
+* wordline end on the tap line of phase S, or the write tap
 xend tap_normal tap_test tap_write c_norm c_norm_n c_test c_test_n write write_n end vdd vss tap_select
-xendb end end_n vdd vss inv4
-xendbb end_n end_b vdd vss inv4
-xwlen end_b ck_late_n wl_en vdd vss nor2_wide
+xwlen end ck_late_n wl_en vdd vss nor2_wide
 xwe wl_en write we_n vdd vss nand2
 xweb we_n we vdd vss inv4
+
+* Phase S, none in a write. It ends two gates after the clock falls, so the
+* strobe has closed before the isolation pair joins the sense nodes to the
+* bitlines again.
+xsel tap_normal tap_test vss c_norm c_norm_n c_test c_test_n write write_n tap vdd vss tap_select
+xphase tap ck pd2 phase_s_n phase_l strobe_n vdd vss phase_generator
 
 * short internal nets
 cck_late_n ck_late_n vss 0.5f
@@ -83,10 +89,33 @@ cs10 s10 vss 0.5f
 cs11 s11 vss 0.5f
 cs12 s12 vss 0.5f
 cs13 s13 vss 0.5f
-cend end vss 0.5f
-cend_b end_b vss 0.5f
-* end_n runs to the four select gates
-cend_n end_n vss 8f
+ctap_normal tap_normal vss 1f
+ctap_test tap_test vss 1f
 ctap_write tap_write vss 0.5f
-cwe_n we_n vss 0.5f
+cend end vss 0.5f
+ctap tap vss 0.5f
 .ends timing_chain
+
+* Phase S from the selected tap, phase L one gap later, then the read strobe.
+* The head switch is on while the clock is low, too.
+.subckt phase_generator tap ck ck_late phase_s_n phase_l strobe_n vdd vss
+xphs tap ck_late phase_s_n vdd vss nand2_wide
+xgap1 phase_s_n gap1 vdd vss inv
+xgap2 gap1 gap2 vdd vss inv
+xgap3 gap2 gap3 vdd vss inv
+xgap4 gap3 gap4 vdd vss inv
+xgap5 gap4 gap5 vdd vss inv
+xgap6 gap5 gap6 vdd vss inv
+xgap7 gap6 gap7 vdd vss inv
+xgap8 gap7 gap8 vdd vss inv
+xphl gap8 ck phase_l vdd vss nand2
+xst phase_l ck strobe_n vdd vss nand2
+cgap1 gap1 vss 0.5f
+cgap2 gap2 vss 0.5f
+cgap3 gap3 vss 0.5f
+cgap4 gap4 vss 0.5f
+cgap5 gap5 vss 0.5f
+cgap6 gap6 vss 0.5f
+cgap7 gap7 vss 0.5f
+cgap8 gap8 vss 0.5f
+.ends phase_generator

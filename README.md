@@ -103,7 +103,7 @@ Other targets:
 | `make yield` | runs the model bench at slow_cold and slow_hot at 1.35 to 1.95 V and writes the model's read yield to doc/yield.csv and doc/yield.png |
 | `make plots` | reruns the column bench at slow_hot for doc/read_waveforms.png, and draws doc/access_by_corner.png from the last `make test` |
 | `make bist`, `make flow` | the controller's Icarus benches, and its stock flow |
-| `make energy`, `make crossings`, `make picture` | the energy bench, the crossings, and the layout's picture |
+| `make energy`, `make crossings`, `make picture` | the energy bench with its read energy by group and its ten largest nets, the crossings, and the layout's picture |
 
 Each target builds the netlists, stimulus decks and layout that it simulates first
 (tests/test_make_targets.py checks this on a copy of the tracked files).
@@ -183,7 +183,7 @@ corner, because signoff runs each fault on one core.
 
 - `doc/datasheet.rst`: ports, timing, setup and hold, electrical figures, read yield and the test-mode procedure
 - `doc/timing.rst`: the read and write timing, the read budget stage by stage, and the crossings
-- `doc/energy.rst`: read energy by block, and the attempts at its row
+- `doc/energy.rst`: read energy by block and by net, and the attempts at its row
 - `doc/run_time.rst`: CI's run time, the simulator levers and their comparisons
 - `doc/design_review.rst`: the review findings and the run that answers each
 - `doc/failures.rst`: design failures met on the way, with cause and fix
