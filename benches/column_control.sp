@@ -17,36 +17,17 @@ xrowdrive row wl_en wl vdd vss wl_driver
 * enable inputs of the 15 other rows, 3.3 fF each, and the wl_en wire
 cwlen wl_en vss 60f
 
-* local phase buffers of the other three slices, loaded by MN3, the
-* isolation pair, MP6, and the output latch's strobe gates
-xother_s1 phase_s_n saen1 vdd vss inv
-xother_i1 phase_s_n isolate1 vdd vss inv4
-xother_s2 phase_s_n saen2 vdd vss inv
-xother_i2 phase_s_n isolate2 vdd vss inv4
-xother_s3 phase_s_n saen3 vdd vss inv
-xother_i3 phase_s_n isolate3 vdd vss inv4
-xother_l1 phase_l sap_n1 vdd vss inv
-xother_l2 phase_l sap_n2 vdd vss inv
-xother_l3 phase_l sap_n3 vdd vss inv
-xother_t1 strobe_n strobe1 vdd vss inv
-xother_t2 strobe_n strobe2 vdd vss inv
-xother_t3 strobe_n strobe3 vdd vss inv
-csaen1 saen1 vss 10f
-cisolate1 isolate1 vss 8f
-csaen2 saen2 vss 10f
-cisolate2 isolate2 vss 8f
-csaen3 saen3 vss 10f
-cisolate3 isolate3 vss 8f
-csap1 sap_n1 vss 3f
-csap2 sap_n2 vss 3f
-csap3 sap_n3 vss 3f
-cstrobe1 strobe1 vss 4f
-cstrobe2 strobe2 vss 4f
-cstrobe3 strobe3 vss 4f
+* The other three slices on the phase trunks: three quarters of what the
+* four drawn slices take in the macro's energy bench at typ (switched
+* capacitance of phase_s_n 58.7, phase_l 46.2 and strobe_n 35.2 fF), less
+* the trunk wire and the driver's drains.
+cother_s phase_s_n vss 35f
+cother_l phase_l vss 27f
+cother_t strobe_n vss 19f
 
-* gates of the other three slices: 12 precharges and 3 amplifier
-* precharges on pre_n, 3 write drivers on we, 3 muxes on each select
-cpre_other pre_n vss 42f
+* The other three slices on the rest: pre_n as the phase trunks (102 fF
+* in the macro), 3 write drivers on we, 3 muxes on each select.
+cpre_other pre_n vss 65f
 cwe_other we vss 13f
 csel_other0 sel0 vss 6.5f
 csel_other1 sel1 vss 6.5f

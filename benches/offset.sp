@@ -48,35 +48,18 @@ cblb2 blb2 vss 10f
 cbl3 bl3 vss 10f
 cblb3 blb3 vss 10f
 
-* the other three bits: their muxes on the select pair, and their local
-* phase buffers, each loaded as in the column benches
+* the other three bits' muxes on the select pair
 xmux1 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
 xmux2 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
 xmux3 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
-xother_s1 phase_s_n saen1 vdd vss inv
-xother_i1 phase_s_n isolate1 vdd vss inv4
-xother_s2 phase_s_n saen2 vdd vss inv
-xother_i2 phase_s_n isolate2 vdd vss inv4
-xother_s3 phase_s_n saen3 vdd vss inv
-xother_i3 phase_s_n isolate3 vdd vss inv4
-xother_l1 phase_l sap_n1 vdd vss inv
-xother_l2 phase_l sap_n2 vdd vss inv
-xother_l3 phase_l sap_n3 vdd vss inv
-xother_t1 strobe_n strobe1 vdd vss inv
-xother_t2 strobe_n strobe2 vdd vss inv
-xother_t3 strobe_n strobe3 vdd vss inv
-csaen1 saen1 vss 10f
-cisolate1 isolate1 vss 8f
-csaen2 saen2 vss 10f
-cisolate2 isolate2 vss 8f
-csaen3 saen3 vss 10f
-cisolate3 isolate3 vss 8f
-csap1 sap_n1 vss 3f
-csap2 sap_n2 vss 3f
-csap3 sap_n3 vss 3f
-cstrobe1 strobe1 vss 4f
-cstrobe2 strobe2 vss 4f
-cstrobe3 strobe3 vss 4f
+
+* The other three slices on the phase trunks: three quarters of what the
+* four drawn slices take in the macro's energy bench at typ (switched
+* capacitance of phase_s_n 58.7, phase_l 46.2 and strobe_n 35.2 fF), less
+* the trunk wire and the driver's drains.
+cother_s phase_s_n vss 35f
+cother_l phase_l vss 27f
+cother_t strobe_n vss 19f
 
 * wire loads of the macro's control nets
 cpre pre_n vss 10f

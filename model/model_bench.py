@@ -31,6 +31,10 @@ class BenchError(Exception):
     pass
 
 
+class UnresolvedRead(BenchError):
+    """The model left q unknown, so it has no access to compare."""
+
+
 # decks
 
 def subckt_names(text):
@@ -276,7 +280,7 @@ def model_accesses(text):
                 raise BenchError(f"model: unreadable line {line!r}")
             cycle, delay = int(fields[1]), float(fields[2])
             if "x" in fields[3].lower():
-                raise BenchError(f"model: q unknown in cycle {cycle}")
+                raise UnresolvedRead(f"model: q unknown in cycle {cycle}")
             accesses[cycle] = max(accesses.get(cycle, 0.0), delay)
     return accesses
 
@@ -407,7 +411,13 @@ def main():
                                  if name != "offset_sample_sigma_mv"})
         for name, value in run_margins(folder, table).items():
             print(f"{name} = {value:.12g}", flush=True)
-        model = run_model(folder, table)
+        try:
+            model = run_model(folder, table)
+        except UnresolvedRead as unresolved:
+            # The split and margin figures above still stand; the access rows
+            # find no figure and fail.
+            print(f"model_bench: {unresolved}, so no access is compared", file=sys.stderr)
+            return 0
 
         run_deck(folder, "model_read", benches / "model_read.sp", header_text, netlist_text, vdd,
                  printed=False)

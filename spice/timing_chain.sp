@@ -13,7 +13,7 @@ xlate1 ck_n late vdd vss inv
 xlate2 late ck_late_n vdd vss inv4
 
 * precharge: off two gates after the clock rises, on six gates after it
-* falls, once phase S and phase L are off
+* falls, once phase S and the strobe are off
 xpd1 ck pd1 vdd vss inv
 xpd2 pd1 pd2 vdd vss inv
 xpd3 pd2 pd3 vdd vss inv

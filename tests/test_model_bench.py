@@ -141,7 +141,7 @@ def test_read_dat_refuses_garbled(tmp_path):
 def test_model_accesses_parse_and_refuse_unknown():
     accesses = model_bench.model_accesses("edge 1 2.5000 1111\nedge 2 2.6000 0000\n")
     assert accesses == {1: 2.5, 2: 2.6}
-    with pytest.raises(BenchError):
+    with pytest.raises(model_bench.UnresolvedRead):
         model_bench.model_accesses("edge 1 2.5000 1x11\n")
     with pytest.raises(BenchError):
         model_bench.model_accesses("edge 1 2.5\n")
