@@ -13,7 +13,7 @@ Every figure here says where it comes from: *model* (the real-number model,
 model/flest_model.sv), *schematic* (ngspice on the transistor netlists) or
 *extracted* (ngspice with the drawn sense slice's extraction, capacitance
 only). Each names its run. "The CI run" is the clean-clone ``.ci/run`` of
-commit 1059cbb, whose tables are under ``build/signoff/flest/spec/``.
+commit 9bbc2d9, whose tables are under ``build/signoff/flest/spec/``.
 
 Ports
 -----
@@ -77,9 +77,10 @@ A read and a write, one clock each::
 
 The inputs are taken at the clock's rise. The wordline of the addressed row
 rises with the dummy wordline 0.7 to 1.6 ns later, phase S fires a
-window after it, phase L a gap after phase S, and q follows the output
-latch's strobe. The wordline ends two gates after phase S, and everything
-resets while the clock is low.
+window after it and cuts each slice's sense nodes off its bitlines, phase L
+follows a gap after phase S, and q follows the output latch's strobe. The
+wordline ends 0.1 to 0.2 ns after phase S, and everything resets while the
+clock is low.
 
 Setup and hold at the input latches, measured by the setup_hold bench
 (benches/setup_hold.sp), nominal, at every corner of the CI run. The
@@ -223,11 +224,11 @@ Electrical characteristics
      - extracted
      - typ
    * - Read access, clk to q
-     - 5.22 ns at most (limit 6 ns)
+     - 5.55 ns at most (limit 6 ns)
      - extracted
-     - slow_cold; 4.50 ns at slow_hot
+     - slow_cold; 4.75 ns at slow_hot
    * - Sense amplifier offset sigma, untrimmed, 100 samples
-     - 2.81 mV (limit 10 mV)
+     - 4.30 mV (limit 10 mV)
      - extracted
      - typ, 1.5 V
    * - Failed reads, critical column, 100 samples
@@ -235,15 +236,15 @@ Electrical characteristics
      - extracted
      - slow_cold and slow_hot at 1.5 V, and at 1.35 V
    * - Bitline split at phase S, normal mode
-     - 235 mV at least (limit 100 mV)
+     - 237 mV at least (limit 100 mV)
      - extracted
-     - slow_hot; 648 mV at slow_cold
+     - slow_hot; 583 mV at slow_cold
    * - Test-mode split as a share of the normal split
-     - 49.8 to 53.8% (limits 40 to 60%)
+     - 47.7 to 52.9% (limits 40 to 60%)
      - extracted
      - every corner
    * - Write margin, storage node trip before the wordline falls
-     - 271 ps at least; 704 ps over 100 samples
+     - 349 ps at least; 892 ps over 100 samples
      - extracted
      - disturb_hot; write_cold
    * - Cells flipped by reads and half-selects, 100 samples
@@ -251,38 +252,42 @@ Electrical characteristics
      - extracted
      - disturb_hot
    * - Gap slack, phase S to phase L less the need at dV0
-     - 52 ps at least
+     - 223 ps at least, of a 640 ps gap
      - extracted
      - disturb_hot
    * - Old row's wordline when the address moves at the last moment
-     - 0.029% of vdd at most
+     - 0.04% of vdd at most
      - schematic
      - every corner
    * - Read energy an access
-     - 6.43 pJ (limit 3 pJ, not met)
+     - 4.62 pJ (limit 3 pJ, not met)
      - extracted
      - typ
    * - Write cycle; clocked idle cycle
-     - 5.14 pJ; 0.12 pJ
+     - 4.36 pJ; 0.12 pJ
      - extracted
-     - typ, energy bench with the inputs changing as the clock falls (doc/run_time.rst)
+     - typ, energy bench
    * - Model access against transistors
-     - 2.2% at most (limit 10%)
+     - 4.9% at most (limit 10%)
      - model
      - every corner
    * - Sense-node split at phase S, normal mode
-     - 183 mV at least (limit 100 mV)
+     - 158 mV at least (limit 100 mV)
      - model
-     - slow_hot; 194 to 301 mV at the other corners
+     - slow_hot; 168 to 258 mV at the other corners
 
-Every figure but the write and idle energy is from the CI run.
+The figures are from the CI run of commit 9bbc2d9, except the split, the
+share, the write margin, the gap slack and the model's two rows, which are
+``signoff sim`` runs of commit e6f8926 (its benches load the phase trunks
+as the macro does, on the same circuit), and the write and idle energy,
+which are the energy bench on the tree of commit 9bbc2d9.
 
 Read energy is the mean supply energy of the reads in a whole-macro run at
 typical. Its budget by block is in doc/energy.rst.
 
 One read of the critical column (its far cell, behind the 4:1 mux) in both
 modes at slow_hot, slice extracted, made by ``make plots`` on the design of
-commit 1059cbb:
+commit 1059cbb, before the read-energy change (not redrawn since):
 
 .. image:: read_waveforms.png
 
@@ -303,10 +308,11 @@ At both slow corners the margin stays above 13 sigma in test mode and 36
 sigma in normal mode over the whole supply range, so the model's read yield
 of one amplifier rounds to 1 (doc/yield.csv; the model bench's runs were
 made on commit ade48a4 by ``make yield``, and the table and plot by the
-sweep of commit 0ef72d9 reading those runs). The margin takes each
+sweep of commit 0ef72d9 reading those runs, all before the read-energy
+change; the sweep has not been rerun since). The margin takes each
 corner's offset sigma as the 95% upper confidence bound of 8 mismatch
 samples, about 1.8 times their own sigma, so it understates the margin that
-the 100-sample offset row (2.81 mV) would give. The model's access at the ten simulated points agreed with the transistor
+the 100-sample offset row (2.81 mV then, 4.30 mV now) would give. The model's access at the ten simulated points agreed with the transistor
 read within 1.4 to 2.1%.
 
 Test mode
@@ -351,29 +357,31 @@ fails at 1.35 V, on the same mismatch draw:
      - 0
      - 0
      - 0
-     - 142.8 mV
-     - 234.7 mV
+     - 85.1 mV
+     - 195.3 mV
    * - slow_hot
      - 100
      - 100
      - 0
      - 0
      - 0
-     - 73.2 mV
-     - 162.4 mV
+     - 39.7 mV
+     - 129.7 mV
 
 The splits are on the sense nodes, the least of both data.
 
 Escapes and overkill are both zero, and so is every other count: no sample
 failed in either mode, so these 200 samples cannot show how sharp the
-screen is. They show that the least test-mode split at 1.5 V, 73 mV at
-slow_hot, is still 26 offset sigma from zero.
+screen is. They show that the least test-mode split at 1.5 V, 40 mV at
+slow_hot, is still 9 offset sigma from zero.
 
 Known limits
 ------------
 
-- Read energy is 6.43 pJ an access at typical against the specification's
-  3 pJ (signoff/pending holds it after three recorded attempts).
+- Read energy is 4.62 pJ an access at typical against the specification's
+  3 pJ (signoff/pending holds it after four recorded attempts).
+- The wordline ends 0.1 to 0.2 ns after phase S, so the bitlines keep
+  falling after the sense nodes are cut off (signoff/pending).
 - Only the sense slice is drawn. The array, decoders and timing chain are
   simulated from their schematics with estimated wire loads.
 - The chain's gap is shorter than the specification's formula at most

@@ -502,9 +502,10 @@ and read energy, R10 its CPU budget.
        read against 0.3 pJ.
      - The wordline and the mux end with phase S, so the sense nodes are cut
        off before the latch regenerates and the bitlines stop at their split.
-     - Open. The read-energy change will print the mux-off and wordline-fall
-       times against phase S and the lowest selected and half-selected
-       bitline in the column bench at every corner.
+     - Partly met. The isolation pair turns off 10 to 23 ps after phase S,
+       but the wordline still falls 95 to 182 ps after it, and the lowest
+       half-selected bitline is 0.66 V at typ (column bench, slice
+       extracted, commit e6f8926; signoff/pending).
    * - R8
      - serious
      - The timing supply switches about 1.0 pF a read, 3.23 pJ against a
@@ -514,8 +515,9 @@ and read energy, R10 its CPU budget.
      - One copy of what need not be per slice, quiet tap lines and chain
        stages, one column-select opening an access, precharge sized for the
        low phase, a quarter dummy row on a quarter driver.
-     - Open. The read-energy change will print the energy bench by net
-       beside a budget by net.
+     - Partly met. The energy bench prints each group beside its budget
+       and the ten largest nets: the timing supply now takes 2.31 pJ, and
+       phase generation 1.11 pJ of it against 0.35 (doc/energy.rst).
    * - R9
      - serious
      - Each sense node carries about 45 fF and one of them swings to ground
@@ -523,8 +525,10 @@ and read energy, R10 its CPU budget.
        node floats at 2.17 V before phase L at typ.
      - The input pair sized from the offset budget, short sense-node wires,
        the head node held at or below vdd.
-     - Open. The read-energy change will hold offset_sigma on the
-       extraction and print the head node's level.
+     - Partly met. Each sense node carries 9.4 and 9.8 fF of drawn wire,
+       the offset is 4.30 mV on the extraction, and the head node stays 33
+       to 59 mV above vdd, over the plan's 50 mV at slow_cold
+       (signoff/pending).
    * - R10
      - serious
      - CI took 714 CPU-minutes and 115 minutes on 8 cores, five minutes
@@ -576,3 +580,158 @@ and read energy, R10 its CPU budget.
      - None yet.
      - Open. Samples at the supply where normal reads begin to fail, as a
        make target recorded in the datasheet.
+
+Review of the read-energy plan
+------------------------------
+
+The plan's steps for read energy were reviewed before they were built
+(E1 to E7). Each is answered here by runs of commit e6f8926, whose benches
+carry the phase trunks' full load on the circuit of commit 9bbc2d9: the
+column, gap and write benches nominal with the slice extracted at the five
+corners, and the slice's configuration; the macro's figures are the CI run
+of commit 9bbc2d9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Finding
+     - Fix or reason for none
+     - Test or run here
+   * - E1
+     - serious
+     - A selector and trunk shared by four slices add to the fixed delay
+       after a tap, so a tap chosen first can miss the share.
+     - The normal tap was chosen last, at s7, once the isolation pair's
+       buffer had set the delay (s5 gave 56.7 to 58.6%).
+     - test_share_pct 47.7 to 52.9% at the five corners, 47.8 to 52.3% at
+       both crossings.
+   * - E2
+     - serious
+     - A quarter of the dummy cells is not a quarter of the load.
+     - Two dummy cells, the chain's first gate and 2 fF of wire on a
+       quarter inverter, with the nand2's pull-down sized so the dummy
+       wordline keeps step.
+     - dummy_lead_ps -20 to +30 ps at the five corners.
+   * - E3
+     - serious
+     - A wordline or mux end early or late against phase S moves the share
+       or leaves the bitlines swinging.
+     - The isolation pair ends the read on each slice's own phase S. The
+       wordline still ends through wl_en and the row driver.
+     - mux_off_ps 10 to 23 ps against tenths of the test window of 44 to
+       108 ps. Not met for the wordline, 95 to 182 ps after phase S
+       (signoff/pending).
+   * - E4
+     - serious
+     - The column selects' budget did not cover a mux switched twice a
+       read, and phase generation needs about 0.4 pJ.
+     - The pmos selects are a static decode of the latched address and
+       the nmos selects rise in writes only.
+     - Column decoder and mux selects 0.17 pJ a read in the energy bench;
+       the select opens 5.6 ns (typ) and 6.1 ns (slow_cold) before the
+       wordline in the column bench.
+   * - E5
+     - minor
+     - A lighter pair raises the offset and so the gap's need.
+     - The pair stayed at 2/0.5 fingers, since 2/0.35 gave 5.7 mV of sigma
+       on the schematic; the gap grew to eight stages from the gap bench's
+       need at dV0 of 23 mV.
+     - offset_sigma 4.30 mV on the extraction (CI run of commit 9bbc2d9);
+       gap_slack 223 ps of 640 ps at disturb_hot, 35%.
+   * - E6
+     - minor
+     - A gate that quiets the chain between the taps would be an unlike
+       stage, and a test-mode write still needs the write tap.
+     - The chain is gated by write after the normal tap (s8 is a nand2);
+       no gate sits between s1 and s7.
+     - The write bench in both modes: write_margin at least 349 ps.
+   * - E7
+     - serious
+     - The first steps alone read 3.85 pJ on the schematic.
+     - Every step built except wl_en by group and the quiet test tap line
+       (signoff/pending).
+     - read_energy 4.62 pJ in the macro at typ with the slice extracted
+       (CI run of commit 9bbc2d9), 3.58 pJ on the schematic (energy bench);
+       the row stays pending.
+
+The changed plan (one phase generator, an isolation pair on each slice's
+phase S, static read selects, the head switch held on in precharge) went to
+one fresh reviewer, who had the specification and that plan alone and ran
+nothing. The findings and what was done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Finding
+     - Fix or reason for none
+     - Test or run here
+   * - F1
+     - serious
+     - The plan did not say where the energy goes, so the steps could not be
+       ranked.
+     - The energy bench's table by net (tools/net_energy.py) ranked each
+       change as it was built.
+     - doc/energy.rst, by net.
+   * - F2
+     - serious
+     - At the clock fall the isolation pair could rejoin the bitlines while
+       the strobe is still open.
+     - Phase S ends two gates after the clock, on the precharge chain's
+       second inverter, while the strobe ends on the clock itself.
+     - 0 bit errors in the macro at every corner, both patterns, and in
+       test mode (CI run of commit 9bbc2d9).
+   * - F3
+     - serious
+     - The isolation pair on MN3's buffer stays on while the tail already
+       conducts.
+     - The pair has its own inv4, so it is off 10 to 23 ps after phase S on
+       a lighter edge than MN3's.
+     - mux_off_ps at the five corners; offset_sigma 4.30 mV.
+   * - F4
+     - serious
+     - Local buffers can skew phase S against phase L between slices.
+     - Each slice's three buffers are alike and drawn alike; the trunk is
+       a lumped capacitor in the macro.
+     - phase_s_skew_ps 0 in the macro at every corner of the CI run of
+       commit 9bbc2d9, which only says that the four slices are the same
+       extraction. That the trunks were lighter in the benches than in the
+       macro was found by the model's row in that run (doc/failures.rst).
+   * - F5
+     - serious
+     - MP6's turn-off kicks the head above vdd whatever its timing.
+     - A dummy PMOS on phase L takes back most of the kick.
+     - head_over_mv 33 to 59 on the extraction, over the 50 mV aim at
+       slow_cold (signoff/pending).
+   * - F6
+     - minor
+     - A minimum PMOS pair adds offset.
+     - MP4 and MP5 at 1/0.5 gave the same sigma as at 0.42/0.15 (5.41
+       against 5.43 mV, 24 samples, schematic), so they stay minimum.
+     - offset_sigma 4.30 mV on the extraction.
+   * - F7
+     - minor
+     - Gates added after the tap raise the share.
+     - As E1.
+     - test_split_share at the five corners and the crossings.
+   * - F8
+     - minor
+     - The saving of a static select depends on the address order.
+     - None here: the energy bench reads words 0 to 3 of one row, so the
+       column changes on every read, as it does in the macro's serpentine
+       except where a row ends. That is the costlier order for the static
+       selects.
+     - Not run in a same-column order.
+   * - F9
+     - minor
+     - A write driver on an nmos select that follows the latched write
+       could fight the precharge.
+     - The write driver is enabled by we, which rises with wl_en and falls
+       at the write tap, so it is off in the low phase.
+     - precharge_restore_ps 2.72 ns at slow_cold in the write bench;
+       setup_wen 226 ps at slow_cold.

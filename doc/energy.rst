@@ -6,8 +6,9 @@ supply and reads four words that toggle q, then writes one and idles one
 cycle, at typical (1.8 V, 27 C). A read is the mean of the last three reads,
 each from its clock rise to the next. The schematic column is the design
 before the slice was drawn (normal tap s5), with the default step control;
-the extracted one is the design as it stands, ``signoff sim`` of the energy
-bench on commit 37e0df7 with ``trtol=1``.
+the extracted one the design before the read-energy change, ``signoff sim``
+of the energy bench on commit 37e0df7 with ``trtol=1``, and the last column
+the design as it stands, the same bench on the tree of commit 9bbc2d9.
 
 .. list-table::
    :header-rows: 1
@@ -16,35 +17,44 @@ bench on commit 37e0df7 with ``trtol=1``.
      - Budget (pJ)
      - Schematic (pJ)
      - Slice extracted (pJ)
+     - Now, slice extracted (pJ)
    * - timing chain and phase drivers (with pre_n, wl_en and the tap lines)
      - 1.00
      - 2.37
      - 3.23
+     - 2.31
    * - bitline precharge
      - 0.40
      - 0.84
      - 0.82
+     - 0.66
    * - decoders, wordline drivers and the selected wordline
      - 0.45
      - 0.69
      - 0.72
+     - 0.45
    * - sense amplifiers and write drivers
      - 0.30
      - 0.48
      - 0.80
+     - 0.51
    * - output latches and q
      - 0.30
      - 0.36
      - 0.71
+     - 0.53
    * - dummy row
      - 0.25
      - 0.26
      - 0.26
+     - 0.08
    * - input latches and clock
      - 0.20
      - 0.20
      - 0.20
+     - 0.25
    * - array cells
+     - 0.00
      - 0.00
      - 0.00
      - 0.00
@@ -52,16 +62,18 @@ bench on commit 37e0df7 with ``trtol=1``.
      - 2.90
      - 5.20
      - 6.73
+     - 4.80
 
 With the slice extracted, a write cycle takes 5.01 pJ and a clocked idle
 cycle 0.11 pJ. Since then the benches' inputs change as the clock falls
 instead of 5 ns before the rise (doc/run_time.rst), which gives 6.59 pJ a
 read, 5.14 pJ a write and 0.12 pJ idle on the same bench, because the old
-column's select reopens for a shorter time in the low phase. The macro's
+column's select reopens for a shorter time in the low phase. After the
+read-energy change the bench gives 4.36 pJ a write and 0.12 pJ idle. The macro's
 own read_energy at typical is in the README's results table. The row
-read_energy stays in signoff/pending after three recorded attempts, each measured with
-the energy bench at typical on the schematic, with the default step
-control:
+read_energy stays in signoff/pending after four recorded attempts, each measured with
+the energy bench at typical on the schematic (the first three with the
+default step control, the fourth with ``trtol=1``):
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +93,9 @@ control:
    * - 3
      - wl_en straight from the end selector, ending the wordline two gates sooner (not kept: the share reached 60.9% at disturb_hot)
      - 5.15
+   * - 4
+     - the read path of the read-energy plan (below), on the tree of commit 9bbc2d9
+     - 3.58 (4.80 with the slice extracted)
 
 By net
 ------
@@ -133,47 +148,77 @@ calls the drain, so the tool takes the direction from the voltages at the
 two ends. ngspice's ``save`` also takes at most 1000 words, so the deck
 saves the vectors one at a time.
 
-On the design of commit 841312d (``signoff sim signoff/flest.toml energy
---corner typ``), the nets add up to 6.590 pJ against the bench's 6.589 pJ,
-and the nets that no group claims (the cells' storage nodes and the write
-drivers) take 0.0001 pJ:
+The read path of the read-energy plan
+-------------------------------------
+
+The fourth attempt takes the steps of the read-energy plan. One phase
+generator in the timing chain (tap selector, phase S, an eight-stage gap,
+phase L and the strobe) drives three trunks across the slices, and each
+slice has a local inverter on each trunk. Phase S ends two gates after the
+clock falls, so the strobe closes first. An isolation pair of 1.68/0.15
+PMOS between the data lines and the sense nodes turns off on its own inv4
+from the same trunk, 10 to 21 ps after phase S, so the latch regenerates on
+about 20 fF and the bitlines stop near their split. The mux's PMOS selects
+are a static decode of the latched a[1:0], and its NMOS selects add the
+latched write. The bitline and sense-node precharge, the equalizers and MP4
+and MP5 are at minimum width, the tail MN3 is 1 um, the head switch stays
+on while the clock is low with a dummy on phase L that takes back its kick,
+the dummy row is two cells on a quarter driver, and ck and pre_n are driven
+by inv4. The sense nodes carry 9.4 and 9.8 fF of drawn wire.
+
+The energy bench at typ, ``signoff sim signoff/flest.toml energy --corner
+typ`` on commit 841312d (before) and on the tree of commit 9bbc2d9 (after),
+with the slice extracted:
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - Read energy (pJ)
+     - Before (pJ)
+     - After (pJ)
      - Budget (pJ)
    * - clock buffers and input latches
      - 0.206
+     - 0.235
      - 0.20
    * - ck, ck_n and pre_n
      - 0.943
+     - 0.561
      - 0.45
    * - chain, tap lines, wl_en and the wordline end
      - 1.167
+     - 0.653
      - 0.35
    * - phase generation and the slices' phase buffers
      - 1.160
+     - 1.109
      - 0.35
    * - column decoder and mux selects
      - 0.246
+     - 0.170
      - 0.15
    * - row decoder, wordline and dummy wordline
      - 0.546
+     - 0.367
      - 0.30
    * - bitlines and precharge
      - 0.824
+     - 0.660
      - 0.30
    * - sense amplifiers and sense nodes
      - 0.794
+     - 0.499
      - 0.30
    * - output latches and q
      - 0.703
+     - 0.534
      - 0.40
-   * - total
-     - 6.590
+   * - total (the bench's read_energy_pj)
+     - 6.590 (6.589)
+     - 4.788 (4.801)
      - 2.80
+
+The largest nets after the change:
 
 .. list-table::
    :header-rows: 1
@@ -183,45 +228,55 @@ drivers) take 0.0001 pJ:
      - Switched capacitance (fF)
      - Swing (V)
    * - xcore.pre_n
-     - 0.422
-     - 127.7
-     - 1.835
-   * - xcore.tap_normal
-     - 0.290
-     - 86.9
-     - 1.855
+     - 0.335
+     - 102.0
+     - 1.824
    * - xcore.wl_en
-     - 0.231
-     - 69.9
-     - 1.836
-   * - xcore.wl0
      - 0.230
-     - 71.0
-     - 1.801
+     - 69.5
+     - 1.842
+   * - xcore.wl0
+     - 0.226
+     - 69.2
+     - 1.812
+   * - xcore.phase_s_n
+     - 0.194
+     - 58.7
+     - 1.838
+   * - xcore.phase_l
+     - 0.155
+     - 46.2
+     - 1.862
+   * - xcore.xchain.tap_normal
+     - 0.120
+     - 35.6
+     - 1.871
+   * - xcore.strobe_n
+     - 0.116
+     - 35.2
+     - 1.832
    * - xcore.dwl
-     - 0.225
-     - 68.4
-     - 1.829
+     - 0.072
+     - 22.0
+     - 1.824
+   * - xcore.clk_n
+     - 0.068
+     - 19.9
+     - 1.890
    * - xcore.ck
-     - 0.219
-     - 66.4
-     - 1.835
-   * - xcore.end_n
-     - 0.140
-     - 42.4
-     - 1.833
-   * - xcore.ck_n
-     - 0.130
-     - 39.6
-     - 1.831
-   * - xcore.xchain.pre_x
-     - 0.107
-     - 32.1
-     - 1.849
-   * - xcore.xslice3.dlb
-     - 0.103
-     - 38.7
-     - 1.485
+     - 0.067
+     - 20.0
+     - 1.848
+
+The same bench on the schematic gives 3.58 pJ, so the drawn slice adds
+1.2 pJ, most of it on pre_n (41 fF on the schematic), the three phase trunks
+and the local buffers' outputs. What remains against the budget: the phase
+trunks and local buffers (phase_l carries the four head dummies), pre_n's
+wire through each slice, wl_en to all 16 row drivers (gating it by group put
+a gate on the wordline's path, doc/failures.rst), and the half-selected
+bitlines, which keep falling to 0.66 V at typ because the wordline still
+ends 144 ps after phase S. The macro's own read_energy at typ is 4.62 pJ
+(pattern 0, the same tree).
 
 The saved currents cost no CPU that we could tell from the machine's noise.
 In three pairs of runs side by side, ngspice took 245, 253 and 280 s of user

@@ -249,20 +249,116 @@ falls, jobs are counted at 2.2 GB, the slice's configuration runs beside the
 macro's, and the two faults of the model aim at rows of one corner. The
 figures that each lever moves are in doc/run_time.rst.
 
+Offset bench firing at the clock
+--------------------------------
+
+The offset bench drove the slice's normal tap line from a source that
+started high and fell at 1.8 ns, while a tap line rises when its tap fires.
+Phase S therefore fired 0.48 ns into the read, while the input sources were
+still driving the bitlines, and the search read the sense split at that
+moment. The old slice gave 1.56 mV of sigma on the schematic at typ, 1.5 V
+(24 samples). With its tap rising at 1.8 ns, as in a read, the same slice
+gave 3.59 mV, so the 2.81 mV that the CI runs of the old slice recorded on
+its extraction was low by about half. The bench now feeds a rising tap to
+the timing chain's phase generator, and the new slice reads 4.30 mV on its
+extraction (``signoff run signoff/slice.toml`` on the tree of commit
+9bbc2d9).
+
+Head node kicked above vdd
+--------------------------
+
+With the head switch MP6 on while the clock is low and off from the clock
+rise to phase L, its turn-off lifted the amplifier's head node 200 to
+270 mV above vdd on the schematic (column bench, five corners), because the
+head carries only a few fF. A PMOS of 1.8 um with source and drain on the
+head and its gate on phase L, which falls as MP6's gate rises, took the
+peak to 26 to 39 mV on the schematic. On the extraction a 2.2 um dummy
+leaves 33 to 59 mV (over 50 mV at slow_cold alone), and the rest comes with
+the sense nodes, which the precharge's release and the isolation pair's
+gate lift about 60 mV above vdd. It stays open in signoff/pending.
+
+Wordline enable by group
+------------------------
+
+Gating wl_en to the four rows of the selected predecode group put a nand2
+and a nor2 on the wordline's path in place of one wide nor2. The real
+wordline then rose 157 to 329 ps after the dummy one, the test share fell
+to 17 to 33% at the five corners, and the wordline fell 460 to 1030 ps after
+phase S (column bench, schematic). A wide nor2 for each group would have
+put back most of wl_en's 70 fF on its input, for about 0.1 pJ of saving, so
+the gating was taken out and stays in signoff/pending.
+
+Quarter dummy row out of step
+-----------------------------
+
+The first quarter dummy row (two cells on a driver of 0.42 um nand2 and
+0.63 um inverter) rose 30 to 96 ps after the real wordline and raised the
+share to 55%; a 0.84 um nand2 and a 1.26 um inverter made it 66 to 126 ps
+early and the share fell to 37% (column bench, schematic). A 0.84 um pull-down in the nand2 with the
+0.63 um inverter keeps it within -19 to +35 ps of the real wordline at the
+five corners on the extraction.
+
+Share raised by the isolation buffer
+------------------------------------
+
+The isolation pair first hung on the buffer of phase S, then on a unit
+inverter of its own, which turned it off 74 to 137 ps after phase S on the
+extraction, past a tenth of the test window. On an inv4 it turns off 10 to
+21 ps after phase S, but its gate widened the phase-S trunk, the fixed
+delay after the tap grew, and the share rose to 56.7 to 58.6% with the
+normal tap at s5. The normal tap moved to s7, which gives 47.0 to 50.6%.
+
+Sense nodes collapsing before regeneration
+------------------------------------------
+
+Once the isolation pair cuts the sense nodes off the data lines at phase S,
+the two nodes carry about 20 fF each, and the tail pulls both from 1.95 V
+to about 0.75 V within 150 ps at disturb_hot before their difference grows.
+At dV0 the amplifier then needs 400 ps to reach VDSAT of MN1 at
+disturb_hot, against 334 ps when dV0 was 34 mV. A tail of 1 um changed the
+need by a few ps. The gap chain grew from four to eight inverters, which
+gave 486 ps at disturb_hot and a slack of 84 ps on benches whose phase
+trunks were still too light (see benches lighter than the macro below),
+and cost 0.26 ns of the column
+bench's clk to q at slow_cold.
+
+Gap bench missing its dV0
+-------------------------
+
+The gap bench corrected its sources by the split that a trial read put on
+the sense nodes, taking the error as an additive kick. Through the mux and
+the isolation pair the sense nodes reach only about 62% of the source split
+by phase S, so the bench ran at 18 mV where dV0 was 23 mV, and read a need
+of 577 ps at disturb_hot. The sources are now scaled by the ratio of two
+trial reads in turn, and the bench reads 22.5 mV at every corner.
+
+Benches lighter than the macro on the phase trunks
+--------------------------------------------------
+
+The column, gap and offset benches carried the other three slices as bare
+inverters on the phase trunks, without the drawn slices' wire and the head
+dummies on phase L. The unit nand2s that drive the phase-L and strobe
+trunks were therefore faster in the benches than in the macro, by about
+0.5 ns at slow_cold, and the model, whose gap and output delay come from
+those benches, read 10.9 to 12.0% faster than the transistors at the five
+corners. model_access failed in the CI run of commit 9bbc2d9, and with it
+the fault model_gap_dropped, whose row already failed. The benches' trunks
+now carry three quarters of what the energy bench measures on them in the
+macro, and the model agrees within 3.5 to 4.9% (``signoff sim`` of the model
+bench at the five corners on commit e6f8926). The same run found that a
+model read that the model leaves unknown made the model bench exit with an
+error, which voided its split, so the fault pass_gate_long was not caught
+in that CI run. The bench now prints its split and margins and leaves the
+access figures out; with the fault the model's split at slow_hot is 80.5 mV
+against 158 mV.
+
 Open: read energy
 -----------------
 
-The macro reads 6.56 pJ an access at typical with the slice extracted
-(pattern 0, CI run of commit 37e0df7), and read 5.05 pJ on the schematic
-before the slice was drawn, with the default step control,
-against 3.0 pJ. On the schematic the energy bench splits a read at typical
-as: timing chain and phase
-drivers 2.37 pJ, bitline precharge 0.84 pJ, decoders and the selected
-wordline 0.69 pJ, sense amplifiers 0.48 pJ, output latches 0.36 pJ, dummy
-row 0.26 pJ, input latches and clock 0.20 pJ. The chain's global nets
-(``pre_n``, ``wl_en``, ``ck``, the tap lines and ``end_n``, 40 to 85 fF each)
-and the four slices' phase drivers carry most of the first figure. Each
-sense node swings to ground through 45 fF of gates and mux drains in every
-read. The drawn slice adds its wiring to the phase drivers, the sense nodes
-and the output latch (6.73 pJ in the energy bench on commit 37e0df7). The three attempts are
-listed in the README.
+The macro reads 4.62 pJ an access at typical with the slice extracted
+(pattern 0, ``signoff sim`` on the tree of commit 9bbc2d9), against 3.0 pJ,
+and 6.43 pJ before the read path was lightened. The energy bench gives
+4.80 pJ, and its table by net (doc/energy.rst) puts the rest in the phase
+trunks and the slices' phase buffers (1.11 pJ against 0.35), pre_n with the
+drawn slice's wire (102 fF), wl_en (70 fF), and the half-selected bitlines,
+which keep falling while the wordline stays up after phase S.

@@ -8,6 +8,8 @@ timing chain that starts at a dummy wordline. A test-mode pin (tm) moves
 phase S and the wordline end from the chain's normal tap (s7) to its early
 tap (s1), so a tester reads every word with about half the normal bitline
 split, and a part that passes in test mode keeps that margin in normal mode.
+One phase generator serves the four bits, and an isolation pair in each bit
+cuts its sense nodes off the bitlines on its own phase S.
 
 Every device is nfet_01v8 or pfet_01v8 of sky130A. The leaf cells are xschem
 schematics in `cells/`, the levels above are SPICE in `spice/`, the benches
@@ -16,15 +18,18 @@ Magic script `layout/sense_slice.tcl`.
 
 ```
  clk ─► input latches ─► row predecode (NAND2) ─► row select (NOR2) ─► WL drivers (NAND2 + INV) ─► 16 wordlines
-  │     cen wen a d tm                                                        ▲ wl_en
-  │                                                       dummy WL driver ─► dummy wordline (8 cells on vss)
-  │                                                              ▲ dummy_en         │
+  │     cen wen a d tm            │                                           ▲ wl_en
+  │                               │               quarter dummy WL driver ─► dummy wordline (2 cells on vss)
+  │                               │                              ▲ dummy_en         │
   └──► gated clock ck, ck_n ── wl_en, dummy_en, pre_n ───────────┘                  ▼
-                     timing chain s1..s13 from the dummy wordline ── tap lines (s1 test, s7 normal, s13 write)
-                        │   end selector ─► wl_en end, mux end (column decoder NAND2), write enable
-                        ▼
-       4 sense slices, one a bit: 4 x (precharge, TG mux), write driver, tap selector, phase S, gap,
-       phase L and strobe drivers, sense latch, output latch ──► q[3:0]              16 x 16 array
+                                  │  timing chain s1..s13 from the dummy wordline, taps s1 (test), s7, s13 (write)
+                                  │     end selector ─► wl_en     phase selector ─► phase S, 8-stage gap, phase L,
+                                  │                                                 strobe: three trunks
+                                  ▼                                                    ▼
+  column decoder: static PMOS selects from a[1:0],      4 sense slices, one a bit: 4 x (precharge, mux) on the
+  NMOS selects in writes only ─────────────────────►    data lines, write driver, isolation pair, sense latch,
+                                                        output latch, local buffers of the trunks ──► q[3:0]
+                                                                                              16 x 16 array
 ```
 
 doc/datasheet.rst is the datasheet with the ports and the test-mode
@@ -41,51 +46,76 @@ Icarus and goes through the stock OpenROAD flow to sky130_fd_sc_hd.
 ## Results
 
 The figures below carry the slice's extraction wherever a bench holds the
-slice, and come from the clean-clone CI run of commit 1059cbb (`.ci/run`
+slice. They come from the clean-clone CI run of commit 9bbc2d9 (`.ci/run`
 with an empty HOME, 8 cores, 8 jobs; its own table is
 `build/signoff/flest/spec/table.md`, and each run's log is under
-`build/signoff/flest/spec/`). The slice's DRC, LVS and offset are that
-run's `signoff run signoff/slice.toml`, which ended SIGNOFF PASS. The
-macro's configuration ended SIGNOFF OPEN, with read_energy its one open row.
+`build/signoff/flest/spec/`), except the rows marked e6f8926. That commit
+loads the column, gap and offset benches' phase trunks as the macro's four
+drawn slices do, on the same circuit, after the CI run of 9bbc2d9 found the
+model 10.9 to 12.0% fast against the transistors (doc/failures.rst); its
+rows are `signoff sim` runs of those benches and of the model bench at the
+five corners. The slice's DRC, LVS and offset are the CI run's
+`signoff run signoff/slice.toml`, which ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_typ | 0 bit errors | 0 | typ, patterns 0 and 1 |
-| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 (access 2.33 ns at disturb_hot, 3.97 ns at write_cold) |
-| access_time | at most 6.0 ns, extracted | 5.22 ns | slow_cold, pattern 0 (slow_hot 4.50 ns, typ 2.61 ns) |
-| offset_sigma | at most 10 mV, extracted | 2.81 mV | typ, 1.5 V, 100 samples, in both configurations |
+| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 (access 2.54 ns at disturb_hot, 4.19 ns at write_cold) |
+| access_time | at most 6.0 ns, extracted | 5.55 ns | slow_cold, pattern 1 (slow_hot 4.75 ns, typ 2.84 ns) |
+| offset_sigma | at most 10 mV, extracted | 4.30 mV | typ, 1.5 V, 100 samples, in both configurations |
 | column_reads | 0 failed reads | 0 | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
 | column_reads_1v35 (stretch) | 0 failed reads | 0 | slow_cold and slow_hot at 1.35 V, 100 samples each |
-| split | at least 100 mV | 235 mV | slow_hot, nominal (typ 316 mV) |
-| test_split_share | 40 to 60% | 49.8 to 53.8% | every corner, nominal |
-| test_reads | 0 failed reads | 0 | every corner, nominal, both data |
-| read_energy | at most 3.0 pJ | 6.43 pJ, pending | typ, pattern 0 |
+| split | at least 100 mV | 237 mV | slow_hot, nominal (typ 323 mV), e6f8926 |
+| test_split_share | 40 to 60% | 47.7 to 52.9% | every corner, nominal, e6f8926 |
+| test_reads | 0 failed reads | 0 | every corner, nominal, both data, e6f8926 |
+| read_energy | at most 3.0 pJ | 4.62 pJ, pending | typ, pattern 0 (6.43 pJ before the read path was lightened) |
 | address_pass | 0 bit errors | 0 | typ, pattern 2 |
 | test_mode_pass | 0 bit errors | 0 | typ, patterns 0 and 1, tm 1 |
-| old_row_peak | at most 10% of vdd | 0.03% | every corner, nominal, 20 ps before the latch's last moment |
-| write_margin | at least 0 ps | 271 ps | disturb_hot, both modes, nominal |
-| write_mismatch | at least 0 ps | 704 ps | write_cold, 100 samples |
+| old_row_peak | at most 10% of vdd | 0.04% | every corner, nominal, 20 ps before the latch's last moment |
+| write_margin | at least 0 ps | 349 ps | disturb_hot, both modes, nominal, e6f8926 |
+| write_mismatch | at least 0 ps | 892 ps | write_cold, 100 samples |
 | disturb_mismatch | 0 flipped cells | 0 | disturb_hot, 100 samples |
-| gap_slack | at least 0 ps | 52 ps of a 306 ps gap | disturb_hot, nominal |
-| model_access | at most 10% | 2.23% | slow_cold (1.57 to 2.23% over the five corners), model against a five-read transistor run of the whole macro |
-| model_split | at least 100 mV | 183 mV | slow_hot, model, sense-node split in normal mode |
-| setup_address, setup_data, setup_wen | at most 250 ps | 101, 78, 107 ps | slow_cold, schematic |
-| hold_address, hold_data, hold_wen | at most 100 ps | 10, 2, 2 ps | disturb_hot, schematic |
+| gap_slack | at least 0 ps | 223 ps of a 640 ps gap | disturb_hot, nominal, e6f8926 |
+| model_access | at most 10% | 4.88% | write_cold (3.52 to 4.88% over the five corners), e6f8926; 10.9 to 12.0% in the CI run of 9bbc2d9 |
+| model_split | at least 100 mV | 158 mV | slow_hot, model, sense-node split in normal mode, e6f8926 |
+| setup_address, setup_data, setup_wen | at most 250 ps | 174, 80, 226 ps | slow_cold, schematic |
+| hold_address, hold_data, hold_wen | at most 100 ps | 7, 2, 7 ps | disturb_hot, schematic |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0, 0 | March C- over the model in Icarus, both modes, 11 fault cases (one listed miss) |
 | bist_setup_slack, bist_hold_slack | at least 0 ns | 12.09, 0.18 ns | stock flow, slow and fast sky130_fd_sc_hd corners, 5% derate |
 | bist_route | 0 violations | 0 | stock flow, 77 by 77 um die |
-| slice drc, lvs | clean | clean | `signoff run signoff/slice.toml`, 11.2 by 64.6 um |
+| slice drc, lvs | clean | clean | `signoff run signoff/slice.toml`, 11.2 by 50.3 um |
 
-All seven planted faults were caught in that run: test_tap_on_normal
-(test_split_share), phase_l_on_phase_s (gap_slack), column_decode_slip
-(split), saen_beside_dl (test_reads, a layout fault), model_gap_dropped
-(model_access_slow_cold, a fault of the model), pass_gate_long
-(model_split, a circuit slip that the model's split shows while the
-column's own rows still pass) and march_skip_read (bist_bench).
+Read energy by group of nets, from the energy bench at typ with the slice
+extracted (`make energy`, run on the tree of commit 9bbc2d9; 6.59 pJ before
+the read path was lightened, doc/energy.rst):
+
+| Group of nets, one read | Now (pJ) | Budget (pJ) |
+|---|---|---|
+| clock buffers and input latches | 0.24 | 0.20 |
+| ck, ck_n and pre_n | 0.56 | 0.45 |
+| chain, tap lines, wl_en and the wordline end | 0.65 | 0.35 |
+| phase generation and the slices' phase buffers | 1.11 | 0.35 |
+| column decoder and mux selects | 0.17 | 0.15 |
+| row decoder, wordline and dummy wordline | 0.37 | 0.30 |
+| bitlines and precharge | 0.66 | 0.30 |
+| sense amplifiers and sense nodes | 0.50 | 0.30 |
+| output latches and q | 0.53 | 0.40 |
+| total | 4.79 | 2.80 |
+
+Five of the seven planted faults were caught in the CI run of commit
+9bbc2d9: test_tap_on_normal (test_split_share), phase_l_on_phase_s
+(gap_slack), column_decode_slip (split), saen_beside_dl (test_reads, a
+layout fault) and march_skip_read (bist_bench). Two faults of the model
+were not: model_gap_dropped, because its row model_access_slow_cold failed
+without it, and pass_gate_long, because the model bench stopped on an
+unresolved model read and gave no split. On commit e6f8926, outside CI, the
+first reads 27.5% at slow_cold against 4.7% without it and the second a model split of
+80.5 mV at slow_hot against 158 mV (doc/failures.rst).
 
 What is not met is listed in `signoff/pending`, which `make test` prints:
-read_energy, the CI budget and the controller's listed miss
-(coupling_in_word).
+read_energy, the CI budget, four items of the read-energy plan (the
+wordline's end after phase S, the head node's level, wl_en by group and a
+quiet test tap line) and the controller's listed miss (coupling_in_word).
 
 ## Using it
 
@@ -94,7 +124,7 @@ Two commands set everything up:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, writes the array and stimulus decks, draws the slice, and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not. On a clean clone with an empty HOME it took 25 minutes on 8 cores (commit 1059cbb) |
-| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 81 minutes on 8 cores (the CI run of commit 1059cbb) |
+| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 85 minutes on 8 cores (the CI run of commit 9bbc2d9, which ended SIGNOFF FAIL on the model's rows that commit e6f8926 mends) |
 
 Other targets:
 
@@ -120,40 +150,35 @@ verdict is SIGNOFF OPEN.
 
 ## Run time
 
-The CI run of commit 1059cbb took 81 minutes on 8 cores with 8 jobs (4848 s
-for `make test`) and 615 CPU-minutes (user and system time of `.ci/run`).
-Its runs, by bench:
+The CI run of commit 9bbc2d9 took 85 minutes on 8 cores with 8 jobs (5077 s
+for `make test`) and 623 CPU-minutes (user and system time of `.ci/run`),
+against 81 minutes and 615 CPU-minutes for commit 1059cbb before the
+read-energy change. Its runs, by bench (mean wall seconds of each bench's
+run folders, each run on one thread):
 
 | Bench | Seconds a run | Runs in CI | CPU-minutes |
 |---|---|---|---|
-| macro (13 row runs) | 1633 | 13 | 354 |
-| column (5 corners, 400 mismatch samples, 15 for three faults) | 16.8, 32.8 for the faults | 420 | 121 |
-| disturb (100 samples) | 29.5 | 100 | 49 |
-| write (5 corners, 100 samples) | 20.6 | 105 | 36 |
-| offset (100 samples here, 100 in the slice's configuration on one core) | 8.1, 19.0 | 200 | 45 |
-| model (5 corners, 2 for the model's faults) | 190 | 7 | 22 |
-| race (5 corners) | 109 | 5 | 9 |
-| setup_hold (5 corners) | 97 | 5 | 8 |
-| gap (5 corners, 5 for the phase-L fault) | 18.8 | 10 | 3 |
-| flow (stock flow, once) | 142 | 1 | 2 |
-| bist (once, and once for the logic fault) | 3.7 | 2 | 0.1 |
-| total | | 868 | 650 |
+| macro (13 row runs) | 1724 | 13 | 373 |
+| column (5 corners, 400 mismatch samples) | 18.0 | 405 | 122 |
+| disturb (100 samples) | 27.6 | 100 | 46 |
+| write (5 corners, 100 samples) | 20.3 | 105 | 36 |
+| offset (100 samples here, 100 in the slice's configuration on one core) | 6.4, 19.6 | 200 | 43 |
+| race (5 corners) | 159 | 5 | 13 |
+| setup_hold (5 corners) | 110 | 5 | 9 |
+| gap (5 corners) | 15.8 | 5 | 1.3 |
 
-The seconds a run are the mean wall time of each bench's runs in that CI
-run, each on one thread, and their sum (650) is a little above the CPU
-that `.ci/run` used (615) because a run shares its core now and then. The
-rows took 4607 s, the faults 227 s, and the slice's configuration ran
-beside them on one core (962 s). A second clean-clone run, of commit
-0cac433 (documents only since 1059cbb), took 94 minutes and 720
-CPU-minutes on the same machine with the same verdicts, because its runs
-were 5 to 35% slower, so the run time varies that much from run to run
-here.
+The model bench (5 corners and the model's faults), the other faults, the
+stock flow and the controller's benches are not in this table; in the CI
+run of commit 1059cbb they took about 35 CPU-minutes together. During the
+CI run of 9bbc2d9 the machine also ran about 15 CPU-minutes of crossings
+and model runs beside it, which `.ci/run`'s own CPU time leaves out but
+which slowed its runs somewhat. Run to run, the time here varies by 5 to
+35% (two runs of commit 1059cbb's tree took 81 and 94 minutes).
 
 This is over the project's budget of 450 CPU-minutes and 60 minutes on 8
 cores, and far over the specification's aim of 30 minutes, so
 `signoff/pending` lists it (ci_cpu_budget). The 13 whole-macro runs alone
-take 354 CPU-minutes, 23 to 32 minutes each with 8 jobs, so they need two
-rounds of the 8 cores. The three runs of the project rows address_pass
+take 373 CPU-minutes, so they need two rounds of the 8 cores. The three runs of the project rows address_pass
 and test_mode_pass come after every locked row's runs in signoff's queue,
 so they start only once the mismatch samples are done (52 minutes into the
 rows). The cores also slow each
