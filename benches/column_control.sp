@@ -7,7 +7,7 @@
 
 .subckt column_control clk write tm tm_n a1 a1_n a0 a0_n wl dwl pre_n we
 + sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 phase_s_n phase_l strobe_n ck ck_n vdd vss
-xchain clk vdd write tm tm_n dwl ck ck_n pre_n wl_en dummy_en we we_n
+xchain clk vdd write tm tm_n dwl ck ck_n pre_n wl_en dummy_en we
 + phase_s_n phase_l strobe_n vdd vss timing_chain
 xdummy dummy_en dwl vdd vss dummy_row
 xcol a1 a1_n a0 a0_n write sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
@@ -17,13 +17,7 @@ xrowdrive row wl_en wl vdd vss wl_driver
 * enable inputs of the 15 other rows, 3.3 fF each, and the wl_en wire
 cwlen wl_en vss 60f
 
-* The other three slices on the phase trunks: three quarters of what the
-* four drawn slices take in the macro's energy bench at typ (switched
-* capacitance of phase_s_n 58.7, phase_l 46.2 and strobe_n 35.2 fF), less
-* the trunk wire and the driver's drains.
-cother_s phase_s_n vss 35f
-cother_l phase_l vss 27f
-cother_t strobe_n vss 19f
+.include other_slices.sp
 
 * The other three slices on the rest: pre_n as the phase trunks (102 fF
 * in the macro), 3 write drivers on we, 3 muxes on each select.

@@ -57,7 +57,7 @@ xload q qload vdd vss inv4
 * own node levels, their VDSAT and gm stand for those of the slice's devices,
 * which the extraction renumbers so that they cannot be probed by name.
 vrepn repn 0 {vdd}
-xrepn repn repn vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepn repn repn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 vrepp repp 0 0
 xrepp repp repp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -53,13 +53,7 @@ xmux1 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
 xmux2 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
 xmux3 vdd vdd vdd vdd sel0 sel_n0 vdd vss colmux
 
-* The other three slices on the phase trunks: three quarters of what the
-* four drawn slices take in the macro's energy bench at typ (switched
-* capacitance of phase_s_n 58.7, phase_l 46.2 and strobe_n 35.2 fF), less
-* the trunk wire and the driver's drains.
-cother_s phase_s_n vss 35f
-cother_l phase_l vss 27f
-cother_t strobe_n vss 19f
+.include other_slices.sp
 
 * wire loads of the macro's control nets
 cpre pre_n vss 10f

@@ -43,7 +43,7 @@ xlother8 vss clkb clk_n o8 o8_n vdd vss in_latch
 xlother9 vss clkb clk_n o9 o9_n vdd vss in_latch
 
 * timing in write mode, where a stray wordline would write its row
-xchain clkb vdd vdd vss vdd dwl ck ck_n pre_n wl_en dummy_en we we_n
+xchain clkb vdd vdd vss vdd dwl ck ck_n pre_n wl_en dummy_en we
 + phase_s_n phase_l strobe_n vdd vss timing_chain
 xdummy dummy_en dwl vdd vss dummy_row
 xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln wl_en
@@ -85,7 +85,6 @@ cwl15 wl15 vss 80f
 
 * loads on the chain's outputs, as in the macro
 cpre pre_n vss 58f
-cwe_n we_n vss 1f
 cck ck vss 8f
 cck_n ck_n vss 8f
 cphase_s phase_s_n vss 36f

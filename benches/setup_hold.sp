@@ -77,7 +77,7 @@ xld1 d1 clkb clk_n d1_l d1_ln vdd vss in_latch
 xld0 d0 clkb clk_n d0_l d0_ln vdd vss in_latch
 
 * control and decoders, as in flest_core
-xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en we we_n
+xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en we
 + phase_s_n phase_l strobe_n vdd vss timing_chain
 xdummy dummy_en dwl vdd vss dummy_row
 xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln wl_en

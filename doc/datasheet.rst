@@ -252,7 +252,7 @@ Electrical characteristics
      - extracted
      - disturb_hot
    * - Gap slack, phase S to phase L less the need at dV0
-     - 223 ps at least, of a 640 ps gap
+     - 180 ps at least, of a 640 ps gap
      - extracted
      - disturb_hot
    * - Old row's wordline when the address moves at the last moment

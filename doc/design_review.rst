@@ -640,7 +640,9 @@ of commit 9bbc2d9.
        on the schematic; the gap grew to eight stages from the gap bench's
        need at dV0 of 23 mV.
      - offset_sigma 4.30 mV on the extraction (CI run of commit 9bbc2d9);
-       gap_slack 223 ps of 640 ps at disturb_hot, 35%.
+       gap_slack 223 ps of 640 ps at disturb_hot, 35%, and 180 ps, 28%,
+       once the gap bench's replica took the pair's length
+       (doc/failures.rst).
    * - E6
      - minor
      - A gate that quiets the chain between the taps would be an unlike

@@ -352,6 +352,18 @@ in that CI run. The bench now prints its split and margins and leaves the
 access figures out; with the fault the model's split at slow_hot is 80.5 mV
 against 158 mV.
 
+Gap bench's replica shorter than the pair
+-----------------------------------------
+
+The gap bench reads VDSAT and gm from a replica NMOS biased at the sense
+nodes' levels. The change that lightened the read path trialled a shorter
+pair, kept the pair at 2/0.5 um, but left the replica at 0.25 um, so the
+bench judged a faster pair than the slice's.
+With the replica at the pair's 2/0.5 um, gap_slack at disturb_hot is
+180 ps of a 640 ps gap, against 223 ps before (``signoff sim`` of the gap
+bench at the five locked corners), still above the tenth of the gap that
+the row asks.
+
 Open: read energy
 -----------------
 

@@ -236,7 +236,7 @@ two trial reads find, so the sense nodes hold 22.5 mV at phase S at every
 corner. Once isolated, the two sense nodes fall together to about 0.75 V
 before their difference grows (doc/failures.rst), so the need is several
 times tdN, and the gap has eight inverters. Phase L's nand2 is a unit gate
-on a trunk of 46 fF, so the gap is longer still, 1.5 to 4.0 times the need.
+on a trunk of 46 fF, so the gap is longer still, 1.4 to 4.4 times the need.
 
 .. list-table:: Gap bench, nominal, slice extracted
    :header-rows: 1
@@ -248,42 +248,45 @@ on a trunk of 46 fF, so the gap is longer still, 1.5 to 4.0 times the need.
      - tdN (ps)
    * - typ
      - 748
-     - 352
-     - 396
+     - 395
+     - 353
      - 137
    * - slow_cold
      - 1603
-     - 322
-     - 1281
+     - 366
+     - 1236
      - 152
    * - slow_hot
      - 1277
-     - 563
-     - 714
+     - 653
+     - 624
      - 243
    * - write_cold
      - 1196
-     - 306
-     - 890
+     - 356
+     - 841
      - 144
    * - disturb_hot
      - 640
-     - 417
-     - 223
+     - 460
+     - 180
      - 144
    * - ff, 1.95 V, -40 C
      - 564
-     - 228
-     - 336
+     - 255
+     - 308
      - 89
    * - ff, 1.5 V, 105 C
      - 813
-     - 455
-     - 358
+     - 523
+     - 290
      - 190
 
-The specification's formula, printed beside these as gap_formula_ps, gives
-1576 to 2098 ps, because its PMOS term takes the high node's droop at phase
+The table comes from ``signoff sim`` of the gap bench at the five locked
+corners and tools/crossings.py at the two crossings, on the tree whose
+replica has the pair's length (doc/failures.rst, Gap bench's replica
+shorter than the pair). The specification's formula, printed beside these
+as gap_formula_ps, gives 973 to 1318 ps at the locked corners, because its PMOS term takes the high node's droop at phase
 L (583 to 1140 mV here) as VDD less VPR. The droop itself depends on the
 gap, so the formula is not a fixed target here, and the row gap_slack
 holds the chain's gap against the simulated need (doc/design_review.rst,

@@ -35,7 +35,7 @@ xld1 d1 clkb clk_n d1_l d1_ln vdd_in vss in_latch
 xld0 d0 clkb clk_n d0_l d0_ln vdd_in vss in_latch
 
 * control
-xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en we we_n
+xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en we
 + phase_s_n phase_l strobe_n vdd_timing vss timing_chain
 xdummy dummy_en dwl vdd_dummy vss dummy_row
 

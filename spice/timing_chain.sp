@@ -1,7 +1,7 @@
 * Timing chain: gated clock, wordline enable, precharge, the inverter chain
 * from the dummy wordline with its taps, and the one phase generator of the
 * four slices.
-.subckt timing_chain clk en write tm tm_n dwl ck ck_n pre_n wl_en dummy_en we we_n
+.subckt timing_chain clk en write tm tm_n dwl ck ck_n pre_n wl_en dummy_en we
 + phase_s_n phase_l strobe_n vdd vss
 
 * gated clock

@@ -75,7 +75,7 @@ five corners. The slice's DRC, LVS and offset are the CI run's
 | write_margin | at least 0 ps | 349 ps | disturb_hot, both modes, nominal, e6f8926 |
 | write_mismatch | at least 0 ps | 892 ps | write_cold, 100 samples |
 | disturb_mismatch | 0 flipped cells | 0 | disturb_hot, 100 samples |
-| gap_slack | at least 0 ps | 223 ps of a 640 ps gap | disturb_hot, nominal, e6f8926 |
+| gap_slack | at least 0 ps | 180 ps of a 640 ps gap | disturb_hot, nominal, gap bench on the replica fix |
 | model_access | at most 10% | 4.88% | write_cold (3.52 to 4.88% over the five corners), e6f8926; 10.9 to 12.0% in the CI run of 9bbc2d9 |
 | model_split | at least 100 mV | 158 mV | slow_hot, model, sense-node split in normal mode, e6f8926 |
 | setup_address, setup_data, setup_wen | at most 250 ps | 174, 80, 226 ps | slow_cold, schematic |
