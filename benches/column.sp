@@ -87,7 +87,7 @@ cq q vss 10f
 .control
 set num_threads=1
 save clk wl q bl0 blb0 bl1 blb1 bl2 blb2 sel_n1 xs.dl xs.dlb xs.saen xs.isolate xs.xsa.head vdd
-+ ck_n xctrl.xchain.ck_late_n xctrl.wl_en xs.sap_n xs.strobe dwl
++ ck_n xctrl.xchain.late_n3 xctrl.wl_en3 xs.sap_n xs.strobe dwl
 * A mismatch sample below 1.5 V stops after its normal reads, the only ones
 * that its row judges. The 1.5 V samples keep their test reads for the screen.
 let short_run = sampled gt 0.5 & supply lt 1.45
@@ -115,8 +115,8 @@ meas tran mdlb2 find v(xs.dlb) at=$&ts2
 * stages of the first read, for the timing budget
 meas tran c_clk when v(clk)=$&half rise=1
 meas tran c_ck_n when v(ck_n)=$&half fall=1
-meas tran c_late when v(xctrl.xchain.ck_late_n)=$&half fall=1
-meas tran c_wl_en when v(xctrl.wl_en)=$&half rise=1
+meas tran c_late when v(xctrl.xchain.late_n3)=$&half fall=1
+meas tran c_wl_en when v(xctrl.wl_en3)=$&half rise=1
 meas tran c_dwl when v(dwl)=$&half rise=1
 meas tran c_phase_l when v(xs.sap_n)=$&half fall=1
 meas tran c_strobe when v(xs.strobe)=$&half rise=1

@@ -7,15 +7,21 @@
 
 .subckt column_control clk write tm tm_n a1 a1_n a0 a0_n wl dwl pre_n we
 + sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 phase_s_n phase_l strobe_n ck ck_n vdd vss
-xchain clk vdd write tm tm_n dwl ck ck_n pre_n wl_en dummy_en we
+* the row is in the farthest predecode group
+xchain clk vdd write tm tm_n dwl ck ck_n pre_n
++ vss vss vss vdd wl_en0 wl_en1 wl_en2 wl_en3 dummy_en we
 + phase_s_n phase_l strobe_n vdd vss timing_chain
 xdummy dummy_en dwl vdd vss dummy_row
 xcol a1 a1_n a0 a0_n write sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
 xrowgate vss vss row vdd vss nor2
-xrowdrive row wl_en wl vdd vss wl_driver
+xrowdrive row wl_en3 wl vdd vss wl_driver
 
-* enable inputs of the 15 other rows, 3.3 fF each, and the wl_en wire
-cwlen wl_en vss 60f
+* enable inputs of the group's 3 other rows, 3.3 fF each, and the group's
+* line from the chain past 16 rows; the other groups stay low
+cwlen3 wl_en3 vss 20f
+cwlen0 wl_en0 vss 16f
+cwlen1 wl_en1 vss 18f
+cwlen2 wl_en2 vss 21f
 
 .include other_slices.sp
 

@@ -43,10 +43,12 @@ xlother8 vss clkb clk_n o8 o8_n vdd vss in_latch
 xlother9 vss clkb clk_n o9 o9_n vdd vss in_latch
 
 * timing in write mode, where a stray wordline would write its row
-xchain clkb vdd vdd vss vdd dwl ck ck_n pre_n wl_en dummy_en we
+xchain clkb vdd vdd vss vdd dwl ck ck_n pre_n
++ group0 group1 group2 group3 wl_en0 wl_en1 wl_en2 wl_en3 dummy_en we
 + phase_s_n phase_l strobe_n vdd vss timing_chain
 xdummy dummy_en dwl vdd vss dummy_row
-xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln wl_en
+xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln
++ group0 group1 group2 group3 wl_en0 wl_en1 wl_en2 wl_en3
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 
 * rows 3 and 7 carry a row's load as the dummy row does, the rest a cap

@@ -77,10 +77,12 @@ xld1 d1 clkb clk_n d1_l d1_ln vdd vss in_latch
 xld0 d0 clkb clk_n d0_l d0_ln vdd vss in_latch
 
 * control and decoders, as in flest_core
-xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en we
+xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n
++ group0 group1 group2 group3 wl_en0 wl_en1 wl_en2 wl_en3 dummy_en we
 + phase_s_n phase_l strobe_n vdd vss timing_chain
 xdummy dummy_en dwl vdd vss dummy_row
-xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln wl_en
+xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln
++ group0 group1 group2 group3 wl_en0 wl_en1 wl_en2 wl_en3
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 xcol a1_l a1_ln a0_l a0_ln write sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss column_decoder
 
@@ -156,7 +158,7 @@ cd0 d0_l vss 11f
 
 .control
 set num_threads=1
-save clk a4 a1 a0 d3 d2 d1 d0 wen dwl wl_en
+save clk a4 a1 a0 d3 d2 d1 d0 wen dwl wl_en1
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3
 + a4_l a4_ln a1_l a1_ln a0_l a0_ln d3_l d2_l d1_l d0_l write read vdd srch
@@ -238,8 +240,8 @@ if search_on gt 0.5
   meas tran tr_up when v(wl7)=$&hi rise=1 > /dev/null
   meas tran tr_down when v(wl7)=$&hi fall=1 > /dev/null
   meas tran tr_off when v(wl7)=$&lo fall=1 > /dev/null
-  meas tran tr_endn when v(wl_en)=$&half fall=1 > /dev/null
-  meas tran tr_wlen when v(wl_en)=$&half rise=1 > /dev/null
+  meas tran tr_endn when v(wl_en1)=$&half fall=1 > /dev/null
+  meas tran tr_wlen when v(wl_en1)=$&half rise=1 > /dev/null
   let skew = tr_rise - tr_fall
   let t_clk = tr_clk
   let t_acc = tr_acc

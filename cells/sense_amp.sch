@@ -60,12 +60,12 @@ C {devices/lab_pin.sym} 620 -370 0 0 {name=l30 lab=head}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l31 lab=sap_n}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l32 lab=vdd}
 T {head on phase L and in precharge, active low} 580 -355 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MPD W=2.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MPD W=2.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l49 lab=head}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l50 lab=head}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l51 lab=sap}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l52 lab=vdd}
-T {dummy on the opposite edge, sized to take back the charge that MP6 kicks into the head: 2.2 keeps it within 50 mV of vdd on the extraction} 780 -355 0 0 0.12 0.12 {}
+T {dummy on the opposite edge, sized to take back the charge that MP6 kicks into the head: 2.6 keeps it within 45 mV of vdd at the five corners, extracted} 780 -355 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPT W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l34 lab=st}

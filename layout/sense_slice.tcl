@@ -25,7 +25,7 @@ array set size {
     sense_amp.MP4    {0.42 0.15}
     sense_amp.MP5    {0.42 0.15}
     sense_amp.MP6    {2 0.15}
-    sense_amp.MPD    {2.2 0.15}
+    sense_amp.MPD    {2.6 0.15}
     sense_amp.MPT    {0.42 0.15}
     sense_amp.MPC    {0.42 0.15}
     sense_amp.MEQ    {0.42 0.15}

@@ -35,12 +35,14 @@ xld1 d1 clkb clk_n d1_l d1_ln vdd_in vss in_latch
 xld0 d0 clkb clk_n d0_l d0_ln vdd_in vss in_latch
 
 * control
-xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n wl_en dummy_en we
+xchain clkb cen_ln write tm_l tm_ln dwl ck ck_n pre_n
++ group0 group1 group2 group3 wl_en0 wl_en1 wl_en2 wl_en3 dummy_en we
 + phase_s_n phase_l strobe_n vdd_timing vss timing_chain
 xdummy dummy_en dwl vdd_dummy vss dummy_row
 
 * decoders
-xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln wl_en
+xrow a5_l a5_ln a4_l a4_ln a3_l a3_ln a2_l a2_ln
++ group0 group1 group2 group3 wl_en0 wl_en1 wl_en2 wl_en3
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decode vss row_decoder
 xcol a1_l a1_ln a0_l a0_ln write sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd_decode vss column_decoder
 

@@ -1,6 +1,8 @@
 * Row decoder: nand2 predecode of a[5:4] and a[3:2], a nor2 for each row, and
-* the wordline drivers, which take the wordline enable.
-.subckt row_decoder a5 a5_n a4 a4_n a3 a3_n a2 a2_n wl_en
+* the wordline drivers, which take their group's wordline enable. The groups
+* are the four rows of each a[5:4] predecode line.
+.subckt row_decoder a5 a5_n a4 a4_n a3 a3_n a2 a2_n
++ group0 group1 group2 group3 wl_en0 wl_en1 wl_en2 wl_en3
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * predecode, active low
@@ -23,6 +25,12 @@ cpb1 pb_n1 vss 2f
 cpb2 pb_n2 vss 2f
 cpb3 pb_n3 vss 2f
 
+* group selects to the timing chain, which gates the wordline enables
+xg0 pa_n0 group0 vdd vss inv
+xg1 pa_n1 group1 vdd vss inv
+xg2 pa_n2 group2 vdd vss inv
+xg3 pa_n3 group3 vdd vss inv
+
 * row selects
 xn0 pa_n0 pb_n0 x0 vdd vss nor2
 xn1 pa_n0 pb_n1 x1 vdd vss nor2
@@ -41,22 +49,30 @@ xn13 pa_n3 pb_n1 x13 vdd vss nor2
 xn14 pa_n3 pb_n2 x14 vdd vss nor2
 xn15 pa_n3 pb_n3 x15 vdd vss nor2
 
-xd0 x0 wl_en wl0 vdd vss wl_driver
-xd1 x1 wl_en wl1 vdd vss wl_driver
-xd2 x2 wl_en wl2 vdd vss wl_driver
-xd3 x3 wl_en wl3 vdd vss wl_driver
-xd4 x4 wl_en wl4 vdd vss wl_driver
-xd5 x5 wl_en wl5 vdd vss wl_driver
-xd6 x6 wl_en wl6 vdd vss wl_driver
-xd7 x7 wl_en wl7 vdd vss wl_driver
-xd8 x8 wl_en wl8 vdd vss wl_driver
-xd9 x9 wl_en wl9 vdd vss wl_driver
-xd10 x10 wl_en wl10 vdd vss wl_driver
-xd11 x11 wl_en wl11 vdd vss wl_driver
-xd12 x12 wl_en wl12 vdd vss wl_driver
-xd13 x13 wl_en wl13 vdd vss wl_driver
-xd14 x14 wl_en wl14 vdd vss wl_driver
-xd15 x15 wl_en wl15 vdd vss wl_driver
-* wl_en wire across 16 rows
-cwlen wl_en vss 10f
+xd0 x0 wl_en0 wl0 vdd vss wl_driver
+xd1 x1 wl_en0 wl1 vdd vss wl_driver
+xd2 x2 wl_en0 wl2 vdd vss wl_driver
+xd3 x3 wl_en0 wl3 vdd vss wl_driver
+xd4 x4 wl_en1 wl4 vdd vss wl_driver
+xd5 x5 wl_en1 wl5 vdd vss wl_driver
+xd6 x6 wl_en1 wl6 vdd vss wl_driver
+xd7 x7 wl_en1 wl7 vdd vss wl_driver
+xd8 x8 wl_en2 wl8 vdd vss wl_driver
+xd9 x9 wl_en2 wl9 vdd vss wl_driver
+xd10 x10 wl_en2 wl10 vdd vss wl_driver
+xd11 x11 wl_en2 wl11 vdd vss wl_driver
+xd12 x12 wl_en3 wl12 vdd vss wl_driver
+xd13 x13 wl_en3 wl13 vdd vss wl_driver
+xd14 x14 wl_en3 wl14 vdd vss wl_driver
+xd15 x15 wl_en3 wl15 vdd vss wl_driver
+* Group lines from the timing chain, beside row 0, to their four rows, at
+* 2.5 fF for each four rows passed.
+cgroup0 group0 vss 2.5f
+cgroup1 group1 vss 5f
+cgroup2 group2 vss 7.5f
+cgroup3 group3 vss 10f
+cwlen0 wl_en0 vss 2.5f
+cwlen1 wl_en1 vss 5f
+cwlen2 wl_en2 vss 7.5f
+cwlen3 wl_en3 vss 10f
 .ends row_decoder

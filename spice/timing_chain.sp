@@ -1,16 +1,16 @@
-* Timing chain: gated clock, wordline enable, precharge, the inverter chain
-* from the dummy wordline with its taps, and the one phase generator of the
-* four slices.
-.subckt timing_chain clk en write tm tm_n dwl ck ck_n pre_n wl_en dummy_en we
+* Timing chain: gated clock, the wordline enable of each predecode group,
+* precharge, the inverter chain from the dummy wordline with its taps, and
+* the one phase generator of the four slices.
+.subckt timing_chain clk en write tm tm_n dwl ck ck_n pre_n
++ group0 group1 group2 group3 wl_en0 wl_en1 wl_en2 wl_en3 dummy_en we
 + phase_s_n phase_l strobe_n vdd vss
 
 * gated clock
 xck clk en ck_n vdd vss nand2
 xckb ck_n ck vdd vss inv4
 
-* late clock: wl_en waits for the predecoder and the row nor2 to settle
-xlate1 ck_n late vdd vss inv
-xlate2 late ck_late_n vdd vss inv4
+* late clock: the wordline enables wait for the predecoder and the row nor2
+xlate ck_n late vdd vss inv4
 
 * precharge: off two gates after the clock rises, on six gates after it
 * falls, once phase S and the strobe are off
@@ -21,11 +21,29 @@ xpd4 pd3 pd4 vdd vss inv
 xpreg ck pd4 pre_x vdd vss nor2
 xpre pre_x pre_n vdd vss inv4
 
-* dummy enable: high through the whole high phase, so the chain holds
-xdummy vss ck_late_n dummy_en vdd vss nor2
-* a quarter of wl_en's load on a quarter of its driver, so the dummy
-* wordline rises with the real one
-cdummy_en dummy_en vss 15f
+* wordline enable of the selected predecode group only, from the late
+* clock to the wordline end
+xgl0 late group0 late_n0 vdd vss nand2
+xgl1 late group1 late_n1 vdd vss nand2
+xgl2 late group2 late_n2 vdd vss nand2
+xgl3 late group3 late_n3 vdd vss nand2
+xwl0 end late_n0 wl_en0 vdd vss nor2_group
+xwl1 end late_n1 wl_en1 vdd vss nor2_group
+xwl2 end late_n2 wl_en2 vdd vss nor2_group
+xwl3 end late_n3 wl_en3 vdd vss nor2_group
+
+* Dummy enable through the same two gates, high through the whole high
+* phase, so the chain holds. It carries a group's load: four row drivers'
+* enables and their wire, in the dummy row's driver and this wire.
+xdl late vdd late_nd vdd vss nand2
+xdummy vss late_nd dummy_en vdd vss nor2_group
+cdummy_en dummy_en vss 22f
+
+* write enable, a fifth group that only writes select
+xglw late write late_nw vdd vss nand2
+xwlw end late_nw wl_write vdd vss nor2
+xwe wl_write we_n vdd vss inv
+xweb we_n we vdd vss inv4
 
 * chain of like stages from the dummy wordline
 xs1 dwl s1 vdd vss inv4
@@ -44,9 +62,12 @@ xs12 s11 s12 vdd vss inv
 xs13 s12 s13 vdd vss inv
 
 * tap lines, each a stage beside the chain, so a chain node carries the
-* same load in every mode
-xtapt s1 tap_test vdd vss inv4
+* same load in every mode; the test tap line stays high outside test mode
+xtapt s1 tm tap_test vdd vss nand2_tap
 xtapn s7 tap_normal vdd vss inv4
+* the normal read's wordline end, two stages ahead of phase S, for the
+* end's own path through wl_en and the row driver
+xtape s5 tap_end vdd vss inv4
 xtapw s13 tap_write vdd vss inv
 
 * mode: normal and test read taps, write tap
@@ -56,11 +77,9 @@ xcni c_norm c_norm_n vdd vss inv
 xcti c_test c_test_n vdd vss inv
 xwi write write_n vdd vss inv
 
-* wordline end on the tap line of phase S, or the write tap
-xend tap_normal tap_test tap_write c_norm c_norm_n c_test c_test_n write write_n end vdd vss tap_select
-xwlen end ck_late_n wl_en vdd vss nor2_wide
-xwe wl_en write we_n vdd vss nand2
-xweb we_n we vdd vss inv4
+* wordline end on its own tap line in normal reads, on the test tap line
+* in test reads, or on the write tap
+xend tap_end tap_test tap_write c_norm c_norm_n c_test c_test_n write write_n end vdd vss tap_select
 
 * Phase S, none in a write. It ends two gates after the clock falls, so the
 * strobe has closed before the isolation pair joins the sense nodes to the
@@ -69,8 +88,15 @@ xsel tap_normal tap_test vss c_norm c_norm_n c_test c_test_n write write_n tap v
 xphase tap ck pd2 phase_s_n phase_l strobe_n vdd vss phase_generator
 
 * short internal nets
-cck_late_n ck_late_n vss 0.5f
-clate late vss 0.5f
+clate late vss 1f
+clate_n0 late_n0 vss 0.5f
+clate_n1 late_n1 vss 0.5f
+clate_n2 late_n2 vss 0.5f
+clate_n3 late_n3 vss 0.5f
+clate_nd late_nd vss 0.5f
+clate_nw late_nw vss 0.5f
+cwl_write wl_write vss 0.5f
+cwe_n we_n vss 0.5f
 cpd1 pd1 vss 0.5f
 cpd2 pd2 vss 0.5f
 cpd3 pd3 vss 0.5f
@@ -90,9 +116,10 @@ cs11 s11 vss 0.5f
 cs12 s12 vss 0.5f
 cs13 s13 vss 0.5f
 ctap_normal tap_normal vss 1f
+ctap_end tap_end vss 1f
 ctap_test tap_test vss 1f
 ctap_write tap_write vss 0.5f
-cend end vss 0.5f
+cend end vss 1f
 ctap tap vss 0.5f
 .ends timing_chain
 

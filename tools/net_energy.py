@@ -25,7 +25,7 @@ GROUPS = (
       "xcore.phase_l", "xcore.strobe_n", "xcore.xslice*.xb*", "xcore.xslice*.saen",
       "xcore.xslice*.isolate", "xcore.xslice*.sap_n", "xcore.xslice*.strobe")),
     ("chain, tap lines, wl_en and the wordline end", 0.35,
-     ("xcore.xchain.*", "xcore.wl_en")),
+     ("xcore.xchain.*", "xcore.wl_en*")),
     ("column decoder and mux selects", 0.15,
      ("xcore.xcol.*", "xcore.sel*")),
     ("row decoder, wordline and dummy wordline", 0.30,
