@@ -86,9 +86,12 @@ SLICE_CELLS := precharge colmux write_driver sense_amp out_latch inv inv4
 
 layout: build/layout/sense_slice.gds build/layout/sense_slice.spice
 
+# Magic exits 0 on an error in the script, so the rule checks that it wrote the layout.
 build/layout/sense_slice.gds: layout/sense_slice.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -rcfile $(MAGICRC) -dnull -noconsole $(CURDIR)/layout/sense_slice.tcl </dev/null
+	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
 
 # The layout replaces the wire loads, so LVS reads the netlist without its capacitors.
 build/layout/sense_slice.spice: spice/sense_slice.sp $(SLICE_CELLS:%=build/xschem/%.spice)

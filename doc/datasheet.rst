@@ -236,15 +236,15 @@ Electrical characteristics
      - extracted
      - slow_cold and slow_hot at 1.5 V, and at 1.35 V
    * - Bitline split at phase S, normal mode
-     - 237 mV at least (limit 100 mV)
+     - 242 mV at least (limit 100 mV)
      - extracted
-     - slow_hot; 583 mV at slow_cold
+     - slow_hot; 565 mV at slow_cold
    * - Test-mode split as a share of the normal split
-     - 47.7 to 52.9% (limits 40 to 60%)
+     - 50.0 to 53.6% (limits 40 to 60%)
      - extracted
      - every corner
    * - Write margin, storage node trip before the wordline falls
-     - 349 ps at least; 892 ps over 100 samples
+     - 501 ps at least; 892 ps over 100 samples
      - extracted
      - disturb_hot; write_cold
    * - Cells flipped by reads and half-selects, 100 samples
@@ -252,7 +252,7 @@ Electrical characteristics
      - extracted
      - disturb_hot
    * - Gap slack, phase S to phase L less the need at dV0
-     - 180 ps at least, of a 640 ps gap
+     - 176 ps at least, of a 645 ps gap
      - extracted
      - disturb_hot
    * - Old row's wordline when the address moves at the last moment
@@ -260,11 +260,11 @@ Electrical characteristics
      - schematic
      - every corner
    * - Read energy an access
-     - 4.62 pJ (limit 3 pJ, not met)
+     - 4.49 pJ (limit 3 pJ, not met)
      - extracted
      - typ
    * - Write cycle; clocked idle cycle
-     - 4.36 pJ; 0.12 pJ
+     - 4.34 pJ; 0.12 pJ
      - extracted
      - typ, energy bench
    * - Model access against transistors
@@ -276,11 +276,14 @@ Electrical characteristics
      - model
      - slow_hot; 168 to 258 mV at the other corners
 
-The figures are from the CI run of commit 9bbc2d9, except the split, the
-share, the write margin, the gap slack and the model's two rows, which are
-``signoff sim`` runs of commit e6f8926 (its benches load the phase trunks
-as the macro does, on the same circuit), and the write and idle energy,
-which are the energy bench on the tree of commit 9bbc2d9.
+The figures are from the CI run of commit 9bbc2d9, except the model's two
+rows, which are ``signoff sim`` runs of commit e6f8926 (its benches load
+the phase trunks as the macro does, on the same circuit), and the split,
+the share, the nominal write margin, the gap slack, the read energy and the
+write and idle energy, which are ``signoff sim`` runs of commit b0fa22e
+(wl_en by predecode group, the normal wordline end from s5, a quiet test
+tap line and a wider head dummy): the column, write and gap benches at the
+five corners, the macro at typ and the energy bench.
 
 Read energy is the mean supply energy of the reads in a whole-macro run at
 typical. Its budget by block is in doc/energy.rst.
@@ -378,10 +381,11 @@ slow_hot, is still 9 offset sigma from zero.
 Known limits
 ------------
 
-- Read energy is 4.62 pJ an access at typical against the specification's
-  3 pJ (signoff/pending holds it after four recorded attempts).
-- The wordline ends 0.1 to 0.2 ns after phase S, so the bitlines keep
-  falling after the sense nodes are cut off (signoff/pending).
+- Read energy is 4.49 pJ an access at typical against the specification's
+  3 pJ (signoff/pending holds it after five recorded attempts).
+- The wordline ends 34 to 83 ps after phase S in normal reads and 116 to
+  273 ps in test reads, so the bitlines keep falling after the sense nodes
+  are cut off (signoff/pending).
 - Only the sense slice is drawn. The array, decoders and timing chain are
   simulated from their schematics with estimated wire loads.
 - The chain's gap is shorter than the specification's formula at most

@@ -607,14 +607,18 @@ of commit 9bbc2d9.
      - The normal tap was chosen last, at s7, once the isolation pair's
        buffer had set the delay (s5 gave 56.7 to 58.6%).
      - test_share_pct 47.7 to 52.9% at the five corners, 47.8 to 52.3% at
-       both crossings.
+       both crossings; 50.0 to 53.6% and 49.8 to 53.6% on commit b0fa22e,
+       whose test tap is a nand2 with tm.
    * - E2
      - serious
      - A quarter of the dummy cells is not a quarter of the load.
      - Two dummy cells, the chain's first gate and 2 fF of wire on a
        quarter inverter, with the nand2's pull-down sized so the dummy
        wordline keeps step.
-     - dummy_lead_ps -20 to +30 ps at the five corners.
+     - dummy_lead_ps -20 to +30 ps at the five corners. With wl_en by
+       group (commit b0fa22e) the dummy's enable carries a group's load
+       through a group's gates: -11 to +21 ps, and 10 and 39 ps at the
+       crossings.
    * - E3
      - serious
      - A wordline or mux end early or late against phase S moves the share
@@ -622,8 +626,9 @@ of commit 9bbc2d9.
      - The isolation pair ends the read on each slice's own phase S. The
        wordline still ends through wl_en and the row driver.
      - mux_off_ps 10 to 23 ps against tenths of the test window of 44 to
-       108 ps. Not met for the wordline, 95 to 182 ps after phase S
-       (signoff/pending).
+       108 ps. Not met for the wordline, 95 to 182 ps after phase S, and
+       34 to 83 ps on commit b0fa22e, whose normal wordline end comes from
+       s5, two stages ahead of phase S (signoff/pending).
    * - E4
      - serious
      - The column selects' budget did not cover a mux switched twice a
@@ -649,15 +654,18 @@ of commit 9bbc2d9.
        stage, and a test-mode write still needs the write tap.
      - The chain is gated by write after the normal tap (s8 is a nand2);
        no gate sits between s1 and s7.
-     - The write bench in both modes: write_margin at least 349 ps.
+     - The write bench in both modes: write_margin at least 349 ps, and
+       501 ps on commit b0fa22e, whose wordline end in normal reads has its
+       own tap line from s5 beside the chain.
    * - E7
      - serious
      - The first steps alone read 3.85 pJ on the schematic.
      - Every step built except wl_en by group and the quiet test tap line
-       (signoff/pending).
+       (signoff/pending); both are built on commit b0fa22e.
      - read_energy 4.62 pJ in the macro at typ with the slice extracted
        (CI run of commit 9bbc2d9), 3.58 pJ on the schematic (energy bench);
-       the row stays pending.
+       4.67 pJ in the energy bench and 4.49 pJ in the macro on commit
+       b0fa22e; the row stays pending.
 
 The changed plan (one phase generator, an isolation pair on each slice's
 phase S, static read selects, the head switch held on in precharge) went to
@@ -709,7 +717,9 @@ nothing. The findings and what was done with them:
      - MP6's turn-off kicks the head above vdd whatever its timing.
      - A dummy PMOS on phase L takes back most of the kick.
      - head_over_mv 33 to 59 on the extraction, over the 50 mV aim at
-       slow_cold (signoff/pending).
+       slow_cold; with the dummy widened from 2.2 to 2.6 um (commit
+       b0fa22e), 23 to 44 mV at the five corners and 23 and 19 mV at the
+       crossings.
    * - F6
      - minor
      - A minimum PMOS pair adds offset.
@@ -735,5 +745,6 @@ nothing. The findings and what was done with them:
        could fight the precharge.
      - The write driver is enabled by we, which rises with wl_en and falls
        at the write tap, so it is off in the low phase.
-     - precharge_restore_ps 2.72 ns at slow_cold in the write bench;
+     - precharge_restore_ps 2.72 ns at slow_cold in the write bench (2.81 ns
+       on commit b0fa22e);
        setup_wen 226 ps at slow_cold.

@@ -8,7 +8,7 @@ each from its clock rise to the next. The schematic column is the design
 before the slice was drawn (normal tap s5), with the default step control;
 the extracted one the design before the read-energy change, ``signoff sim``
 of the energy bench on commit 37e0df7 with ``trtol=1``, and the last column
-the design as it stands, the same bench on the tree of commit 9bbc2d9.
+the design as it stands, the same bench on commit b0fa22e.
 
 .. list-table::
    :header-rows: 1
@@ -22,22 +22,22 @@ the design as it stands, the same bench on the tree of commit 9bbc2d9.
      - 1.00
      - 2.37
      - 3.23
-     - 2.31
+     - 2.25
    * - bitline precharge
      - 0.40
      - 0.84
      - 0.82
-     - 0.66
+     - 0.62
    * - decoders, wordline drivers and the selected wordline
      - 0.45
      - 0.69
      - 0.72
-     - 0.45
+     - 0.46
    * - sense amplifiers and write drivers
      - 0.30
      - 0.48
      - 0.80
-     - 0.51
+     - 0.49
    * - output latches and q
      - 0.30
      - 0.36
@@ -52,7 +52,7 @@ the design as it stands, the same bench on the tree of commit 9bbc2d9.
      - 0.20
      - 0.20
      - 0.20
-     - 0.25
+     - 0.23
    * - array cells
      - 0.00
      - 0.00
@@ -62,16 +62,17 @@ the design as it stands, the same bench on the tree of commit 9bbc2d9.
      - 2.90
      - 5.20
      - 6.73
-     - 4.80
+     - 4.67
 
 With the slice extracted, a write cycle takes 5.01 pJ and a clocked idle
 cycle 0.11 pJ. Since then the benches' inputs change as the clock falls
 instead of 5 ns before the rise (doc/run_time.rst), which gives 6.59 pJ a
 read, 5.14 pJ a write and 0.12 pJ idle on the same bench, because the old
 column's select reopens for a shorter time in the low phase. After the
-read-energy change the bench gives 4.36 pJ a write and 0.12 pJ idle. The macro's
+read-energy change the bench gives 4.36 pJ a write and 0.12 pJ idle, and
+4.34 pJ and 0.12 pJ on commit b0fa22e. The macro's
 own read_energy at typical is in the README's results table. The row
-read_energy stays in signoff/pending after four recorded attempts, each measured with
+read_energy stays in signoff/pending after five recorded attempts, each measured with
 the energy bench at typical on the schematic (the first three with the
 default step control, the fourth with ``trtol=1``):
 
@@ -96,6 +97,9 @@ default step control, the fourth with ``trtol=1``):
    * - 4
      - the read path of the read-energy plan (below), on the tree of commit 9bbc2d9
      - 3.58 (4.80 with the slice extracted)
+   * - 5
+     - wl_en gated by predecode group, the wordline end two stages ahead of phase S, the test tap line quiet in normal reads (below)
+     - 4.67 with the slice extracted (not run on the schematic); the macro 4.49
 
 By net
 ------
@@ -277,6 +281,80 @@ a gate on the wordline's path, doc/failures.rst), and the half-selected
 bitlines, which keep falling to 0.66 V at typ because the wordline still
 ends 144 ps after phase S. The macro's own read_energy at typ is 4.62 pJ
 (pattern 0, the same tree).
+
+Group enables and an earlier wordline end
+-----------------------------------------
+
+The fifth attempt gives each a[5:4] predecode group its own ``wl_en``, a
+nand2 of the late clock and the group select and a nor2 with the wordline
+end, so a read drives four row drivers' enables instead of 16. The dummy
+row's enable goes through the same two gates with a group's load. In a
+normal read the wordline end comes from s5, two stages ahead of phase S's
+tap, so the wordline falls 34 to 83 ps after phase S instead of 95 to
+182 ps, and the test tap line is a nand2 with tm that stays high in normal
+reads. The same commit widens the amplifier's head dummy on phase L from
+2.2 to 2.6 um (doc/timing.rst). The energy bench at typ on commit b0fa22e,
+slice extracted, against the fourth attempt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Attempt 4 (pJ)
+     - Attempt 5 (pJ)
+     - Budget (pJ)
+   * - clock buffers and input latches
+     - 0.235
+     - 0.235
+     - 0.20
+   * - ck, ck_n and pre_n
+     - 0.561
+     - 0.575
+     - 0.45
+   * - chain, tap lines, wl_en and the wordline end
+     - 0.653
+     - 0.553
+     - 0.35
+   * - phase generation and the slices' phase buffers
+     - 1.109
+     - 1.121
+     - 0.35
+   * - column decoder and mux selects
+     - 0.170
+     - 0.171
+     - 0.15
+   * - row decoder, wordline and dummy wordline
+     - 0.367
+     - 0.365
+     - 0.30
+   * - bitlines and precharge
+     - 0.660
+     - 0.625
+     - 0.30
+   * - sense amplifiers and sense nodes
+     - 0.499
+     - 0.485
+     - 0.30
+   * - output latches and q
+     - 0.534
+     - 0.534
+     - 0.40
+   * - total (the bench's read_energy_pj)
+     - 4.788 (4.801)
+     - 4.664 (4.670)
+     - 2.80
+
+The 70 fF of ``wl_en`` is gone from the largest nets; in its place are the
+end's tap line (27 fF, which carries the four groups' nor2s) and the dummy
+row's enable (27 fF, a group's load so that the dummy wordline keeps pace).
+The half-selected bitlines now stop at 0.79 V at typ instead of 0.66 V.
+The wider head dummy adds 1.6 fF to phase L's trunk. The macro's own
+read_energy at typ is 4.49 pJ (pattern 0, ``signoff sim`` of the macro
+bench on commit b0fa22e), against 4.62 pJ before. Most of the remaining
+1.86 pJ over the budget is in the three phase trunks with the slices'
+local buffers (0.77 pJ over), the bitlines (0.32 pJ
+over) and pre_n's drawn wire (102 fF), which are the drawn slice's to
+shorten in the plan's last step.
 
 The saved currents cost no CPU that we could tell from the machine's noise.
 In three pairs of runs side by side, ngspice took 245, 253 and 280 s of user

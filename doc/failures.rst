@@ -275,7 +275,9 @@ head and its gate on phase L, which falls as MP6's gate rises, took the
 peak to 26 to 39 mV on the schematic. On the extraction a 2.2 um dummy
 leaves 33 to 59 mV (over 50 mV at slow_cold alone), and the rest comes with
 the sense nodes, which the precharge's release and the isolation pair's
-gate lift about 60 mV above vdd. It stays open in signoff/pending.
+gate lift about 60 mV above vdd. A 2.6 um dummy leaves 23 to 44 mV at the
+five corners and 23 and 19 mV at the crossings (column bench, nominal,
+slice extracted, commit b0fa22e), which closes the plan's 50 mV.
 
 Wordline enable by group
 ------------------------
@@ -286,7 +288,8 @@ wordline then rose 157 to 329 ps after the dummy one, the test share fell
 to 17 to 33% at the five corners, and the wordline fell 460 to 1030 ps after
 phase S (column bench, schematic). A wide nor2 for each group would have
 put back most of wl_en's 70 fF on its input, for about 0.1 pJ of saving, so
-the gating was taken out and stays in signoff/pending.
+the gating was taken out. A later attempt built it (Group gates on the
+wordline enable, below).
 
 Quarter dummy row out of step
 -----------------------------
@@ -364,13 +367,58 @@ With the replica at the pair's 2/0.5 um, gap_slack at disturb_hot is
 bench at the five locked corners), still above the tenth of the gap that
 the row asks.
 
+Test tap on a wide nand2
+------------------------
+
+Quieting the test tap line in normal reads put a gate with tm on it in
+place of its inv4. The first try was nand2_wide, whose inputs load s1 with
+more gate than the inv4 did, so the test tap came later and the test split
+reached 55 to 60% of the normal one at the five corners (``signoff sim`` of
+the column bench with no mismatch), against the plan's aim of 45 to 55%.
+The tap's own nand2 keeps the inv4's pull-up on s1 and a narrow one on tm,
+which only holds the line high outside test mode; the share is then 48.3
+to 53.7% on the same run.
+
+Group gates on the wordline enable
+----------------------------------
+
+Gating wl_en by predecode group puts a nand2 of the late clock and the
+group select before each group's nor2. With plain nor2s (0.42 um
+pull-downs) the wordline fell 304 ps after phase S at typ, and the dummy
+wordline, still loaded as a quarter of the old wl_en, rose 63 to 128 ps
+ahead of the real one (``signoff sim`` of the column bench with no
+mismatch, five corners). The group's nor2 now has a 1.26 um pull-down on
+the end tap and a 2.52 um pull-up on the late clock, and the dummy's enable
+carries a group's 23 fF through the same gate, so the dummy leads by -11
+to 21 ps. Wider devices on the end tap, or a buffer after the end
+selector, made the wordline end later at slow_cold (280 to 322 ps against
+273 ps), because the selector's pass gate then drives more gate or one
+more stage.
+
+Input pair at 0.35 um
+---------------------
+
+Shortening the pair's four fingers from 2/0.5 to 2/0.35, as the offset
+budget allows, broke the slice's drawing: the channel above the pair had
+stubs that crossed in a loop, and ``make layout`` still exited 0 with the
+old GDS in place, because Magic exits 0 on an error in its script. The
+layout rule now deletes the GDS first and fails when Magic writes none.
+Of 216 orders of the row above the pair and spaces in the pair's row, 78
+routed clean through DRC and LVS, but every one carried 10.1 to 13.5 fF of
+drawn wire on a sense node, against 9.4 and 9.8 fF at 0.5 um and the
+plan's 10 fF, and the first of them coupled dlb to the isolation gate three
+times as strongly as dl, which split the two data's sense splits by 39 mV
+at typ (``signoff sim`` of the column bench at typ on each). The pair stays
+at 2/0.5.
+
 Open: read energy
 -----------------
 
-The macro reads 4.62 pJ an access at typical with the slice extracted
-(pattern 0, ``signoff sim`` on the tree of commit 9bbc2d9), against 3.0 pJ,
-and 6.43 pJ before the read path was lightened. The energy bench gives
-4.80 pJ, and its table by net (doc/energy.rst) puts the rest in the phase
-trunks and the slices' phase buffers (1.11 pJ against 0.35), pre_n with the
-drawn slice's wire (102 fF), wl_en (70 fF), and the half-selected bitlines,
-which keep falling while the wordline stays up after phase S.
+The macro reads 4.49 pJ an access at typical with the slice extracted
+(pattern 0, ``signoff sim`` on commit b0fa22e), against 3.0 pJ, 4.62 pJ
+before wl_en was gated by group and 6.43 pJ before the read path was
+lightened. The energy bench gives 4.67 pJ, and its table by net
+(doc/energy.rst) puts the rest in the phase trunks and the slices' phase
+buffers (1.12 pJ against 0.35), pre_n with the drawn slice's wire
+(102 fF), and the bitlines (0.63 pJ against 0.30), which keep falling for
+34 to 83 ps after phase S.

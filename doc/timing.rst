@@ -7,10 +7,8 @@ that chain. One phase generator in the chain makes phase S, phase L and the
 read strobe for the four slices, and each slice buffers them locally. An
 isolation pair in each slice cuts the sense nodes off the data lines on
 that slice's own phase S. Figures on this page are nominal runs with the
-drawn slice's extraction and ``trtol=1``, ``signoff sim`` on commit
-e6f8926 for the five corners and ``tools/crossings.py`` for the crossings,
-unless a figure says otherwise. That commit loads the benches' phase trunks
-as the macro's four drawn slices do, on the circuit of commit 9bbc2d9.
+drawn slice's extraction and ``trtol=1``, ``signoff sim`` at the five
+corners on commit b0fa22e, unless a figure says otherwise.
 
 Clock and wordline enable
 -------------------------
@@ -25,11 +23,12 @@ the pair that fits it:
    * - Signal
      - Rises (turns on)
      - Falls (turns off)
-   * - ``wl_en``
-     - ``ck_late_n`` falls, two inverters after ``ck_n``
-     - the end selector's output, through a wide nor2
+   * - ``wl_en0`` to ``wl_en3``, one a predecode group
+     - the group's ``late_n`` falls: a nand2 of ``late`` (an inv4 of
+       ``ck_n``) and the group select
+     - the end selector's output, through the group's nor2
    * - ``dummy_en``
-     - with ``wl_en``, from a nor2 of ``ck_late_n``
+     - with ``wl_en``, through a nand2 and a nor2 like a group's
      - the clock falls
    * - ``pre_n`` (precharge off when high)
      - two gates after ``ck`` rises
@@ -49,16 +48,22 @@ the pair that fits it:
 
 Each row has a nor2 of its two predecode lines, which settles while the
 input latches are transparent, and its wordline driver is a nand2 of that
-row select and ``wl_en`` followed by the inverter that drives the wordline.
-The two inverters in front of ``wl_en`` keep it low until a row select taken
-by the latches at their last moment has settled, so that a write to row 7
-after row 3 never opens row 3.
+row select and its group's ``wl_en`` followed by the inverter that drives
+the wordline. The groups are the four rows of each a[5:4] predecode line,
+and an inverter of that line is the group select that the timing chain
+takes, so ``wl_en`` reaches only the selected group's four row drivers
+(about 23 fF at the farthest group, against 70 fF on all 16). The inv4 and
+the group's nand2 in front of the nor2 keep ``wl_en`` low until a row
+select taken by the latches at their last moment has settled, so that a
+write to row 7 after row 3, which are in different groups, never opens
+row 3.
 
 The dummy row is a quarter of a row: two cells with their supply and
 bitlines on vss, the chain's first gate and 2 fF of wire, on a quarter of a
-row driver enabled by ``dummy_en``. Its wordline crosses 50% within -20 to
-+30 ps of the real one at the five corners (column bench, dummy_lead_ps)
-and stays high until the clock falls.
+row driver enabled by ``dummy_en``. ``dummy_en`` carries a group's load
+(22 fF and the dummy driver) on a group's gates, so its wordline crosses
+50% within -11 to +21 ps of the real one at the five corners (column bench,
+dummy_lead_ps) and stays high until the clock falls.
 
 Column selects
 --------------
@@ -78,23 +83,32 @@ Timing chain
 The chain is 13 inverters, s1 to s13, driven by the dummy wordline; s1 is an
 inv4, s8 is a nand2 with the latched write, so the chain past the normal tap
 runs in writes only, and the rest are unit inverters. Each tap node drives
-one inv4 beside the chain, whose output is a tap line, so a chain node
-carries the same load whatever the mode.
+one gate beside the chain, whose output is a tap line, so a chain node
+carries the same load whatever the mode. The test tap's gate is a nand2
+with tm, whose pull-up on s1 is the inv4's, so the test tap line stays high
+in normal reads and writes.
 
 .. list-table::
    :header-rows: 1
 
    * - Mode
-     - Tap line (phase S and wordline end)
+     - Phase S
+     - Wordline end
    * - normal read
      - ``tap_normal``, buffered from s7
+     - ``tap_end``, buffered from s5
    * - test read (tm high)
-     - ``tap_test``, buffered from s1
+     - ``tap_test``, gated from s1
+     - ``tap_test``
    * - write (tm ignored)
-     - ``tap_write``, buffered from s13; no phase S
+     - none
+     - ``tap_write``, buffered from s13
 
 The end selector and the phase selector are the same transmission-gate
-cell, fed from the same tap lines. The phase selector has vss on its write
+cell. In a normal read the wordline end is taken two stages ahead of phase
+S, for the end's own path through the group's nor2, ``wl_en`` and the row
+driver; test mode has no earlier tap, so there the end follows phase S's
+tap line. The phase selector has vss on its write
 input, so no phase S fires in a write. Its output and the precharge chain's
 second inverter (the clock delayed by two gates) go to a wide nand2, whose
 output is the phase-S trunk. Phase L is a nand2 of that trunk delayed by
@@ -105,13 +119,13 @@ has one unit inverter on each trunk, and an inv4 for the isolation pair.
 The read's end
 --------------
 
-The isolation pair turns off 10 to 23 ps after phase S (the column bench's
+The isolation pair turns off 11 to 22 ps after phase S (the column bench's
 mux_off_ps, taken where its gate reaches two thirds of vdd), which
 is under a tenth of each corner's test window. The wordline ends later,
-through the end selector, ``wl_en`` (70 fF on all 16 row drivers) and the
-row driver: 95 to 182 ps after phase S. The selected bitline and the
-twelve half-selected ones keep falling for that time. This stays in
-signoff/pending.
+34 to 83 ps after phase S, though its tap is two stages ahead of phase S's.
+The selected bitline and the twelve half-selected ones keep falling for
+that time. This stays in signoff/pending. In test reads the end follows
+phase S's tap and the wordline falls 116 to 273 ps after phase S.
 
 .. list-table:: Column bench, first normal read
    :header-rows: 1
@@ -123,35 +137,35 @@ signoff/pending.
      - Lowest selected, half-selected bitline (V)
      - Head above vdd before phase L (mV)
    * - typ
-     - 115
+     - 48
      - 13
-     - 510
-     - 1.25, 0.66
-     - 39
+     - 548
+     - 1.30, 0.79
+     - 26
    * - slow_cold
-     - 182
+     - 83
      - 15
-     - 1076
-     - 0.73, 0.15
-     - 59
+     - 1175
+     - 0.86, 0.23
+     - 44
    * - slow_hot
-     - 179
+     - 70
      - 22
-     - 875
-     - 1.08, 0.65
-     - 33
+     - 970
+     - 1.10, 0.72
+     - 23
    * - write_cold
-     - 159
+     - 69
      - 21
-     - 787
-     - 1.00, 0.36
-     - 35
+     - 879
+     - 1.05, 0.44
+     - 24
    * - disturb_hot
-     - 101
-     - 10
-     - 440
-     - 1.37, 0.87
-     - 43
+     - 34
+     - 11
+     - 464
+     - 1.41, 1.01
+     - 31
 
 Share of the split
 ------------------
@@ -161,7 +175,8 @@ the phase-S nand2 and the local inverter), and the normal window adds six
 chain stages. The share of the test split in the normal one is (k d + F) /
 (N d + F), with k and N the taps in stages and F the fixed part. The
 isolation pair's inv4 on the phase-S trunk lengthened F, and with the normal
-tap at s5 the share reached 56.7 to 58.6%, so the tap moved to s7.
+tap at s5 the share reached 56.7 to 58.6%, so the tap moved to s7. The ff
+rows are ``make crossings`` (tools/crossings.py) on the same tree.
 
 .. list-table:: Column bench, nominal, slice extracted
    :header-rows: 1
@@ -172,54 +187,54 @@ tap at s5 the share reached 56.7 to 58.6%, so the tap moved to s7.
      - Share (%)
      - Sense split, normal and test (mV)
    * - typ
-     - 323 to 336
-     - 165 to 170
-     - 50.6 to 51.1
-     - 197 to 202, 69 to 73
+     - 321 to 334
+     - 169 to 173
+     - 51.8 to 52.5
+     - 194 to 201, 68 to 72
    * - slow_cold
-     - 545 to 583
-     - 266 to 278
-     - 47.7 to 48.7
-     - 258 to 261, 128 to 130
+     - 527 to 565
+     - 272 to 282
+     - 50.0 to 51.5
+     - 253 to 258, 132 to 134
    * - slow_hot
-     - 237 to 247
-     - 125 to 127
-     - 51.5 to 52.9
-     - 158 to 161, 60 to 64
+     - 242 to 251
+     - 130 to 132
+     - 52.5 to 53.6
+     - 161 to 164, 64 to 67
    * - write_cold
-     - 350 to 368
-     - 177 to 183
-     - 49.8 to 50.5
-     - 218 to 223, 87 to 89
+     - 356 to 377
+     - 187 to 192
+     - 50.8 to 52.6
+     - 223 to 231, 93 to 97
    * - disturb_hot
-     - 291 to 305
-     - 153 to 154
-     - 50.6 to 52.6
-     - 168 to 177, 56 to 62
+     - 288 to 301
+     - 153 to 156
+     - 51.9 to 53.3
+     - 166 to 175, 55 to 62
    * - ff, 1.95 V, -40 C
-     - 415 to 436
-     - 203 to 208
-     - 47.8 to 48.8
-     - 226 to 237, 73 to 78
+     - 404 to 420
+     - 203 to 209
+     - 49.8 to 50.3
+     - 219 to 231, 70 to 75
    * - ff, 1.5 V, 105 C
      - 206 to 215
-     - 108
-     - 50.3 to 52.3
-     - 127 to 130, 42 to 48
+     - 110
+     - 50.9 to 53.6
+     - 125 to 129, 43 to 50
 
-The smallest normal split among the locked corners is 237 mV at slow_hot.
+The smallest normal split among the locked corners is 242 mV at slow_hot.
 The cold corners read larger splits than the hot ones on the same process,
 because the cell's long pass gate gains more current at -40 C than the
 chain's short-channel gates gain speed (doc/design_review.rst, V5).
 
-The sense nodes reach only 38 to 49% of the bitlines' test split by phase
+The sense nodes reach only 35 to 52% of the bitlines' test split by phase
 S, because the split crosses the mux and the isolation pair onto the data
 lines' 15 fF of drawn wire and the sense nodes' 9.4 fF. The least test
 sense split, and so dV0, is set by that transfer.
 
 Note that a test-mode read at a cold tester puts more split on the latch
-than a normal read of the same part at 1.5 V and 105 C (266 mV of test split
-at slow_cold against 237 mV of normal split at slow_hot). The screen is
+than a normal read of the same part at 1.5 V and 105 C (272 mV of test split
+at slow_cold against 242 mV of normal split at slow_hot). The screen is
 therefore run at 1.5 V and the hottest temperature that the tester reaches.
 
 Gap
@@ -230,13 +245,13 @@ time that the gap bench simulates at dV0 by at least 10% of the gap. dV0 is
 23 mV, the least test sense split of the first build of this read path
 (36 mV at the ff crossing at 1.5 V and 105 C) less three offset sigma of
 4.3 mV; it stays below the least test sense split that the benches give
-now (42 mV at that crossing, 56 mV among the locked corners at
+now (43 mV at that crossing, 55 mV among the locked corners at
 disturb_hot). The gap bench scales its sources by the transfer that
 two trial reads find, so the sense nodes hold 22.5 mV at phase S at every
 corner. Once isolated, the two sense nodes fall together to about 0.75 V
 before their difference grows (doc/failures.rst), so the need is several
 times tdN, and the gap has eight inverters. Phase L's nand2 is a unit gate
-on a trunk of 46 fF, so the gap is longer still, 1.4 to 4.4 times the need.
+on a trunk of 46 fF, so the gap is longer still, 1.4 to 4.3 times the need.
 
 .. list-table:: Gap bench, nominal, slice extracted
    :header-rows: 1
@@ -247,45 +262,45 @@ on a trunk of 46 fF, so the gap is longer still, 1.4 to 4.4 times the need.
      - Slack (ps)
      - tdN (ps)
    * - typ
-     - 748
-     - 395
-     - 353
-     - 137
+     - 754
+     - 405
+     - 348
+     - 140
    * - slow_cold
-     - 1603
-     - 366
+     - 1614
+     - 377
      - 1236
-     - 152
+     - 154
    * - slow_hot
-     - 1277
-     - 653
-     - 624
-     - 243
+     - 1286
+     - 669
+     - 617
+     - 247
    * - write_cold
-     - 1196
-     - 356
-     - 841
-     - 144
+     - 1204
+     - 367
+     - 837
+     - 146
    * - disturb_hot
-     - 640
-     - 460
-     - 180
-     - 144
+     - 645
+     - 468
+     - 176
+     - 145
    * - ff, 1.95 V, -40 C
-     - 564
-     - 255
-     - 308
-     - 89
+     - 568
+     - 263
+     - 305
+     - 90
    * - ff, 1.5 V, 105 C
-     - 813
-     - 523
-     - 290
-     - 190
+     - 819
+     - 533
+     - 286
+     - 192
 
 The table comes from ``signoff sim`` of the gap bench at the five locked
-corners and tools/crossings.py at the two crossings, on the tree whose
-replica has the pair's length (doc/failures.rst, Gap bench's replica
-shorter than the pair). The specification's formula, printed beside these
+corners and tools/crossings.py at the two crossings, with the replica at
+the pair's length (doc/failures.rst, Gap bench's replica shorter than the
+pair). The specification's formula, printed beside these
 as gap_formula_ps, gives 973 to 1318 ps at the locked corners, because its PMOS term takes the high node's droop at phase
 L (583 to 1140 mV here) as VDD less VPR. The droop itself depends on the
 gap, so the formula is not a fixed target here, and the row gap_slack
@@ -309,47 +324,48 @@ macro's own clk-to-q is in the last line.
      - slow_hot (ns)
    * - clk to ck_n (nand2)
      - 0.25
-     - 0.12
-     - 0.16
-   * - ck_n to ck_late_n (2 inverters)
+     - 0.14
+     - 0.19
+   * - ck_n to the group's late_n (inv4, nand2)
      - 0.40
-     - 0.29
-     - 0.26
-   * - ck_late_n to wl_en (wide nor2, 16 rows)
+     - 0.24
+     - 0.22
+   * - late_n to wl_en (the group's nor2, 4 rows)
      - 0.35
-     - 0.32
-     - 0.23
+     - 0.39
+     - 0.27
    * - wl_en to wordline 50% (nand2, inverter)
      - 0.50
-     - 0.51
-     - 0.41
+     - 0.54
+     - 0.43
    * - window, wordline to phase S
      - 1.40
-     - 1.38
-     - 1.16
+     - 1.35
+     - 1.17
    * - gap, phase S to phase L
      - 0.50
-     - 1.61
-     - 1.28
+     - 1.62
+     - 1.30
    * - phase L to strobe (nand2, local inverter)
      - 0.35
      - 0.63
-     - 0.57
+     - 0.56
    * - strobe to q (output latch)
      - 0.30
      - 0.59
      - 0.54
    * - total, column bench
      - 4.05
-     - 5.46
-     - 4.61
+     - 5.51
+     - 4.67
    * - macro clk to q, with clock buffers and latches, against 5.0 ns
      - 4.50
      - 5.55
      - 4.75
 
 The macro's figures are the CI run of commit 9bbc2d9 (worst of both
-patterns). The gap and the strobe take 2.2 ns at slow_cold, because the
+patterns), before wl_en was gated by group, which made the column bench
+50 ps slower at slow_cold. The gap and the strobe take 2.2 ns at slow_cold, because the
 unit nand2s that drive the phase-L and strobe trunks each carry the four
 slices (46 and 35 fF), and that puts the macro over the 5.0 ns aim, though
 under the specification's 6 ns. Wider drivers there are the next step for
@@ -359,7 +375,7 @@ Precharge
 ---------
 
 The bitline precharge devices are at minimum width. They restore a bitline
-that a write took to ground to 90% of vdd 2.72 ns after the clock falls at
+that a write took to ground to 90% of vdd 2.81 ns after the clock falls at
 slow_cold (the write bench's precharge_restore_ps), within the 10 ns low
 phase.
 
@@ -368,9 +384,7 @@ Crossings
 
 Run once outside CI with ``make crossings`` (tools/crossings.py), which takes
 each bench's deck from ``signoff sim`` at typ and swaps its process, supply and
-temperature, R and C low. Nominal, slice extracted; the column, gap and
-write benches on commit e6f8926, the race bench on commit 9bbc2d9 (its deck
-did not change).
+temperature, R and C low. Nominal, slice extracted, on commit b0fa22e.
 
 .. list-table::
    :header-rows: 1
@@ -381,42 +395,46 @@ did not change).
      - ff, 1.5 V, 105 C
    * - column
      - normal split, bitline (mV)
-     - 415 to 436
+     - 404 to 420
      - 206 to 215
    * - column
      - test share (%)
-     - 47.8 to 48.8
-     - 50.3 to 52.3
+     - 49.8 to 50.3
+     - 50.9 to 53.6
    * - column
      - failed reads, normal and test
      - 0, 0
      - 0, 0
    * - column
      - wordline end, isolation off after phase S (ps)
-     - 89, 9
-     - 142, 19
+     - 36, 8
+     - 78, 20
+   * - column
+     - dummy wordline's lead (ps)
+     - 10
+     - 39
    * - column
      - head above vdd (mV)
-     - 38
-     - 28
+     - 23
+     - 19
    * - write
      - least write margin (ps)
-     - 440
-     - 452
+     - 554
+     - 696
    * - gap
      - gap, needed, slack (ps)
-     - 564, 228, 336
-     - 813, 455, 358
+     - 568, 263, 305
+     - 819, 533, 286
    * - race
      - old row's peak (% of vdd)
-     - 0.04
-     - not run
+     - 0.02
+     - 0.03
    * - macro, pattern 0
      - bit errors, access
      - not run on this design
      - not run on this design
 
-The macro's crossings and the race bench's hot crossing have not been run
-since the read-energy change; the macro's last crossings (0 bit errors,
+The macro's crossings have not been run since the read-energy change; its
+last crossings (0 bit errors,
 1.92 and 3.00 ns) were on the design before it. No block failed at the crossings that were run, so no
 crossing became a row.

@@ -5,8 +5,8 @@ FLEST is a 256-bit six-transistor SRAM macro for a SKY130 microcontroller:
 column muxes, at 50 MHz from 1.5 to 1.95 V and -40 to 105 C. Each bit has a
 full-complementary sense latch that fires in two phases from an inverter
 timing chain that starts at a dummy wordline. A test-mode pin (tm) moves
-phase S and the wordline end from the chain's normal tap (s7) to its early
-tap (s1), so a tester reads every word with about half the normal bitline
+phase S and the wordline end from the chain's normal taps (s7 and s5) to
+its early tap (s1), so a tester reads every word with about half the normal bitline
 split, and a part that passes in test mode keeps that margin in normal mode.
 One phase generator serves the four bits, and an isolation pair in each bit
 cuts its sense nodes off the bitlines on its own phase S.
@@ -18,11 +18,11 @@ Magic script `layout/sense_slice.tcl`.
 
 ```
  clk ─► input latches ─► row predecode (NAND2) ─► row select (NOR2) ─► WL drivers (NAND2 + INV) ─► 16 wordlines
-  │     cen wen a d tm            │                                           ▲ wl_en
+  │     cen wen a d tm            │ group selects                             ▲ wl_en0..3, one a group of 4 rows
   │                               │               quarter dummy WL driver ─► dummy wordline (2 cells on vss)
-  │                               │                              ▲ dummy_en         │
-  └──► gated clock ck, ck_n ── wl_en, dummy_en, pre_n ───────────┘                  ▼
-                                  │  timing chain s1..s13 from the dummy wordline, taps s1 (test), s7, s13 (write)
+  │                               ▼                              ▲ dummy_en         │
+  └──► gated clock ck, ck_n ── wl_en0..3, dummy_en, pre_n ───────┘                  ▼
+                                  │  timing chain s1..s13 from the dummy wordline, taps s1 (test), s5 (end), s7, s13 (write)
                                   │     end selector ─► wl_en     phase selector ─► phase S, 8-stage gap, phase L,
                                   │                                                 strobe: three trunks
                                   ▼                                                    ▼
@@ -49,12 +49,14 @@ The figures below carry the slice's extraction wherever a bench holds the
 slice. They come from the clean-clone CI run of commit 9bbc2d9 (`.ci/run`
 with an empty HOME, 8 cores, 8 jobs; its own table is
 `build/signoff/flest/spec/table.md`, and each run's log is under
-`build/signoff/flest/spec/`), except the rows marked e6f8926. That commit
-loads the column, gap and offset benches' phase trunks as the macro's four
-drawn slices do, on the same circuit, after the CI run of 9bbc2d9 found the
-model 10.9 to 12.0% fast against the transistors (doc/failures.rst); its
-rows are `signoff sim` runs of those benches and of the model bench at the
-five corners. The slice's DRC, LVS and offset are the CI run's
+`build/signoff/flest/spec/`), except the rows marked e6f8926 or b0fa22e. Commit
+e6f8926 loads the column, gap and offset benches' phase trunks as the
+macro's four drawn slices do, on the same circuit, after the CI run of
+9bbc2d9 found the model 10.9 to 12.0% fast against the transistors
+(doc/failures.rst). Commit b0fa22e gates wl_en by predecode group, ends a
+normal read's wordline from s5, quiets the test tap line and widens the
+head dummy. Their rows are nominal `signoff sim` runs of the named bench at
+the five corners, and for read_energy of the macro at typ. The slice's DRC, LVS and offset are the CI run's
 `signoff run signoff/slice.toml`, which ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Where |
@@ -65,17 +67,17 @@ five corners. The slice's DRC, LVS and offset are the CI run's
 | offset_sigma | at most 10 mV, extracted | 4.30 mV | typ, 1.5 V, 100 samples, in both configurations |
 | column_reads | 0 failed reads | 0 | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
 | column_reads_1v35 (stretch) | 0 failed reads | 0 | slow_cold and slow_hot at 1.35 V, 100 samples each |
-| split | at least 100 mV | 237 mV | slow_hot, nominal (typ 323 mV), e6f8926 |
-| test_split_share | 40 to 60% | 47.7 to 52.9% | every corner, nominal, e6f8926 |
-| test_reads | 0 failed reads | 0 | every corner, nominal, both data, e6f8926 |
-| read_energy | at most 3.0 pJ | 4.62 pJ, pending | typ, pattern 0 (6.43 pJ before the read path was lightened) |
+| split | at least 100 mV | 242 mV | slow_hot, nominal (typ 321 mV), b0fa22e |
+| test_split_share | 40 to 60% | 50.0 to 53.6% | every corner, nominal, b0fa22e |
+| test_reads | 0 failed reads | 0 | every corner, nominal, both data, b0fa22e |
+| read_energy | at most 3.0 pJ | 4.49 pJ, pending | typ, pattern 0, b0fa22e (4.62 pJ in the CI run of 9bbc2d9, 6.43 pJ before the read path was lightened) |
 | address_pass | 0 bit errors | 0 | typ, pattern 2 |
 | test_mode_pass | 0 bit errors | 0 | typ, patterns 0 and 1, tm 1 |
 | old_row_peak | at most 10% of vdd | 0.04% | every corner, nominal, 20 ps before the latch's last moment |
-| write_margin | at least 0 ps | 349 ps | disturb_hot, both modes, nominal, e6f8926 |
+| write_margin | at least 0 ps | 501 ps | disturb_hot, both modes, nominal, b0fa22e |
 | write_mismatch | at least 0 ps | 892 ps | write_cold, 100 samples |
 | disturb_mismatch | 0 flipped cells | 0 | disturb_hot, 100 samples |
-| gap_slack | at least 0 ps | 180 ps of a 640 ps gap | disturb_hot, nominal, gap bench on the replica fix |
+| gap_slack | at least 0 ps | 176 ps of a 645 ps gap | disturb_hot, nominal, b0fa22e |
 | model_access | at most 10% | 4.88% | write_cold (3.52 to 4.88% over the five corners), e6f8926; 10.9 to 12.0% in the CI run of 9bbc2d9 |
 | model_split | at least 100 mV | 158 mV | slow_hot, model, sense-node split in normal mode, e6f8926 |
 | setup_address, setup_data, setup_wen | at most 250 ps | 174, 80, 226 ps | slow_cold, schematic |
@@ -86,21 +88,21 @@ five corners. The slice's DRC, LVS and offset are the CI run's
 | slice drc, lvs | clean | clean | `signoff run signoff/slice.toml`, 11.2 by 50.3 um |
 
 Read energy by group of nets, from the energy bench at typ with the slice
-extracted (`make energy`, run on the tree of commit 9bbc2d9; 6.59 pJ before
+extracted (`make energy`, `signoff sim` on commit b0fa22e; 6.59 pJ before
 the read path was lightened, doc/energy.rst):
 
 | Group of nets, one read | Now (pJ) | Budget (pJ) |
 |---|---|---|
 | clock buffers and input latches | 0.24 | 0.20 |
-| ck, ck_n and pre_n | 0.56 | 0.45 |
-| chain, tap lines, wl_en and the wordline end | 0.65 | 0.35 |
-| phase generation and the slices' phase buffers | 1.11 | 0.35 |
+| ck, ck_n and pre_n | 0.58 | 0.45 |
+| chain, tap lines, wl_en and the wordline end | 0.55 | 0.35 |
+| phase generation and the slices' phase buffers | 1.12 | 0.35 |
 | column decoder and mux selects | 0.17 | 0.15 |
 | row decoder, wordline and dummy wordline | 0.37 | 0.30 |
-| bitlines and precharge | 0.66 | 0.30 |
-| sense amplifiers and sense nodes | 0.50 | 0.30 |
+| bitlines and precharge | 0.63 | 0.30 |
+| sense amplifiers and sense nodes | 0.49 | 0.30 |
 | output latches and q | 0.53 | 0.40 |
-| total | 4.79 | 2.80 |
+| total | 4.66 | 2.80 |
 
 Five of the seven planted faults were caught in the CI run of commit
 9bbc2d9: test_tap_on_normal (test_split_share), phase_l_on_phase_s
@@ -113,9 +115,9 @@ first reads 27.5% at slow_cold against 4.7% without it and the second a model sp
 80.5 mV at slow_hot against 158 mV (doc/failures.rst).
 
 What is not met is listed in `signoff/pending`, which `make test` prints:
-read_energy, the CI budget, four items of the read-energy plan (the
-wordline's end after phase S, the head node's level, wl_en by group and a
-quiet test tap line) and the controller's listed miss (coupling_in_word).
+read_energy, the CI budget, one item of the read-energy plan (the
+wordline's end after phase S) and the controller's listed miss
+(coupling_in_word).
 
 ## Using it
 
