@@ -411,6 +411,20 @@ times as strongly as dl, which split the two data's sense splits by 39 mV
 at typ (``signoff sim`` of the column bench at typ on each). The pair stays
 at 2/0.5.
 
+Late write held the wordline
+----------------------------
+
+The CI run of commit 681a377 missed setup_wen: 292 ps at slow_cold and
+265 ps at slow_hot against 250 ps. A run of the bench's deck at slow_cold
+with wen 250 ps ahead of the clock failed only its check that row 7 is up
+over the nominal write's pulse. In a read the chain past the normal tap
+rested with s8 high (a nand2 with write low), and in a write with s8 low,
+so a write latched late held the write tap line, and with it the wordline
+end, high until six stages had rippled. s8 is now a nor2 of s7 and
+write_n, so a read rests as a write does. setup_wen is then 91 ps at
+slow_cold and 66 ps at slow_hot (``signoff sim`` of the setup_hold bench
+at both corners), and the nominal write margin moves by under 6 ps.
+
 Open: read energy
 -----------------
 

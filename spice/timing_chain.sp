@@ -53,8 +53,10 @@ xs4 s3 s4 vdd vss inv
 xs5 s4 s5 vdd vss inv
 xs6 s5 s6 vdd vss inv
 xs7 s6 s7 vdd vss inv
-* past the normal tap the chain runs in writes only
-xs8 s7 write s8 vdd vss nand2
+* Past the normal tap the chain runs in writes only, and in reads it rests
+* as it does before a write, so a write latched late has no stages to ripple
+* before the write tap line lets the wordline rise.
+xs8 write_n s7 s8 vdd vss nor2
 xs9 s8 s9 vdd vss inv
 xs10 s9 s10 vdd vss inv
 xs11 s10 s11 vdd vss inv

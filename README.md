@@ -126,7 +126,7 @@ Two commands set everything up:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, writes the array and stimulus decks, draws the slice, and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not. On a clean clone with an empty HOME it took 25 minutes on 8 cores (commit 1059cbb) |
-| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 85 minutes on 8 cores (the CI run of commit 9bbc2d9, which ended SIGNOFF FAIL on the model's rows that commit e6f8926 mends) |
+| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 64 minutes on 8 cores (the CI run of commit 681a377, which ended SIGNOFF FAIL on setup_wen, which the next commit mends, doc/failures.rst) |
 
 Other targets:
 
@@ -155,8 +155,11 @@ verdict is SIGNOFF OPEN.
 The CI run of commit 9bbc2d9 took 85 minutes on 8 cores with 8 jobs (5077 s
 for `make test`) and 623 CPU-minutes (user and system time of `.ci/run`),
 against 81 minutes and 615 CPU-minutes for commit 1059cbb before the
-read-energy change. Its runs, by bench (mean wall seconds of each bench's
-run folders, each run on one thread):
+read-energy change. The CI run of commit 681a377, which gates wl_en by group,
+took 64 minutes (3824 s for `make test`) and 479 CPU-minutes; its 13 macro
+runs took 1057 to 1449 s each, 266 CPU-minutes in all. The runs of
+9bbc2d9, by bench (mean wall seconds of each bench's run folders, each run
+on one thread):
 
 | Bench | Seconds a run | Runs in CI | CPU-minutes |
 |---|---|---|---|
