@@ -1,6 +1,6 @@
 # FLEST build and sign-off
 CELLS := bitcell precharge colmux write_driver sense_amp out_latch in_latch \
-         inv inv4 inv8 nand2 nand2_wide nand2_tap nor2 nor2_wide nor2_group wl_driver tap_select
+         inv inv4 inv8 nand2 nand2_wide nand2_tap nor2 nor2_group wl_driver tap_select
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # a macro run holds about 2.0 GB at its peak; 2.2 GB a job leaves room for the rest

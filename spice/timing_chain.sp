@@ -39,7 +39,7 @@ xdl late vdd late_nd vdd vss nand2
 xdummy vss late_nd dummy_en vdd vss nor2_group
 cdummy_en dummy_en vss 22f
 
-* write enable, a fifth group that only writes select
+* write enable: like a group enable, but in writes only
 xglw late write late_nw vdd vss nand2
 xwlw end late_nw wl_write vdd vss nor2
 xwe wl_write we_n vdd vss inv
