@@ -13,7 +13,7 @@ Every figure here says where it comes from: *model* (the real-number model,
 model/flest_model.sv), *schematic* (ngspice on the transistor netlists) or
 *extracted* (ngspice with the drawn sense slice's extraction, capacitance
 only). Each names its run. "The CI run" is the clean-clone ``.ci/run`` of
-commit 9bbc2d9, whose tables are under ``build/signoff/flest/spec/``.
+commit 74f1091, whose tables are under ``build/signoff/flest/spec/``.
 
 Ports
 -----
@@ -97,19 +97,19 @@ controller's flow takes them as its output constraints:
      - Hold, worst (ps)
    * - a[5:0] (row 3 to row 7, select 1 to 2, before a write)
      - 250
-     - 101 (slow_cold)
+     - 188 (slow_cold)
      - 100
-     - 10 (disturb_hot)
+     - 7 (disturb_hot)
    * - d[3:0]
      - 250
-     - 78 (slow_cold)
+     - 80 (slow_cold)
      - 100
      - 2 (disturb_hot)
    * - wen
      - 250
-     - 107 (slow_cold)
+     - 91 (slow_cold)
      - 100
-     - 2 (disturb_hot)
+     - 7 (disturb_hot)
 
 By corner, schematic (the bench holds no slice), setup then hold in ps, a
 negative hold meaning that the input may move before the rise:
@@ -122,25 +122,25 @@ negative hold meaning that the input may move before the rise:
      - d setup, hold
      - wen setup, hold
    * - typ
-     - 27, 8
+     - 82, 2
      - 24, 0
-     - 56, -4
+     - 39, 4
    * - slow_cold
-     - 101, -22
-     - 78, -36
-     - 107, -46
+     - 188, -32
+     - 80, -38
+     - 91, -31
    * - slow_hot
-     - 65, -4
+     - 125, -13
      - 50, -18
-     - 93, -27
+     - 66, -11
    * - write_cold
-     - 64, -8
-     - 44, -13
-     - 83, -26
+     - 115, -14
+     - 42, -11
+     - 63, -12
    * - disturb_hot
-     - 18, 10
+     - 91, 7
      - 15, 2
-     - 48, 2
+     - 31, 7
 
 cen and tm share the latch and clock of wen; the bench does not search
 them apart. The wen setup is the largest because its latch drives the
@@ -160,29 +160,29 @@ reading that run):
      - Model against a transistor read
    * - typ
      - tt, 1.8 V, 27 C
-     - 2.61
-     - 2.55
-     - 1.7%
+     - 2.89
+     - 2.90
+     - 3.3%
    * - slow_cold
      - ss, 1.5 V, -40 C
-     - 5.22
-     - 5.08
-     - 2.2%
+     - 5.64
+     - 5.77
+     - 4.0%
    * - slow_hot
      - ss, 1.5 V, 105 C
-     - 4.50
-     - 4.39
-     - 1.6%
+     - 4.85
+     - 4.90
+     - 3.9%
    * - write_cold
      - fs, 1.5 V, -40 C
-     - 3.97
-     - 3.89
-     - 2.0%
+     - 4.28
+     - 4.38
+     - 4.3%
    * - disturb_hot
      - sf, 1.95 V, 105 C
-     - 2.33
-     - 2.28
-     - 1.6%
+     - 2.59
+     - 2.60
+     - 2.9%
 
 The model column is the model's worst normal read in the model bench, and
 the last column the row model_access (the largest error over four reads of
@@ -224,11 +224,11 @@ Electrical characteristics
      - extracted
      - typ
    * - Read access, clk to q
-     - 5.55 ns at most (limit 6 ns)
+     - 5.64 ns at most (limit 6 ns)
      - extracted
-     - slow_cold; 4.75 ns at slow_hot
+     - slow_cold; 4.85 ns at slow_hot
    * - Sense amplifier offset sigma, untrimmed, 100 samples
-     - 4.30 mV (limit 10 mV)
+     - 4.38 mV (limit 10 mV)
      - extracted
      - typ, 1.5 V
    * - Failed reads, critical column, 100 samples
@@ -236,15 +236,15 @@ Electrical characteristics
      - extracted
      - slow_cold and slow_hot at 1.5 V, and at 1.35 V
    * - Bitline split at phase S, normal mode
-     - 242 mV at least (limit 100 mV)
+     - 243 mV at least (limit 100 mV)
      - extracted
-     - slow_hot; 565 mV at slow_cold
+     - slow_hot; 569 mV at slow_cold
    * - Test-mode split as a share of the normal split
-     - 50.0 to 53.6% (limits 40 to 60%)
+     - 49.6 to 53.5% (limits 40 to 60%)
      - extracted
      - every corner
    * - Write margin, storage node trip before the wordline falls
-     - 501 ps at least; 892 ps over 100 samples
+     - 495 ps at least; 1231 ps over 100 samples
      - extracted
      - disturb_hot; write_cold
    * - Cells flipped by reads and half-selects, 100 samples
@@ -256,7 +256,7 @@ Electrical characteristics
      - extracted
      - disturb_hot
    * - Old row's wordline when the address moves at the last moment
-     - 0.04% of vdd at most
+     - 0.02% of vdd at most
      - schematic
      - every corner
    * - Read energy an access
@@ -268,29 +268,24 @@ Electrical characteristics
      - extracted
      - typ, energy bench
    * - Model access against transistors
-     - 4.9% at most (limit 10%)
+     - 4.3% at most (limit 10%)
      - model
      - every corner
    * - Sense-node split at phase S, normal mode
-     - 158 mV at least (limit 100 mV)
+     - 163 mV at least (limit 100 mV)
      - model
-     - slow_hot; 168 to 258 mV at the other corners
+     - slow_hot
 
-The figures are from the CI run of commit 9bbc2d9, except the model's two
-rows, which are ``signoff sim`` runs of commit e6f8926 (its benches load
-the phase trunks as the macro does, on the same circuit), and the split,
-the share, the nominal write margin, the gap slack, the read energy and the
-write and idle energy, which are ``signoff sim`` runs of commit b0fa22e
-(wl_en by predecode group, the normal wordline end from s5, a quiet test
-tap line and a wider head dummy): the column, write and gap benches at the
-five corners, the macro at typ and the energy bench.
+The figures are from the CI run of commit 74f1091, except the write and
+idle energy, which are the energy bench at typ, ``signoff sim`` on commit
+b0fa22e.
 
 Read energy is the mean supply energy of the reads in a whole-macro run at
 typical. Its budget by block is in doc/energy.rst.
 
 One read of the critical column (its far cell, behind the 4:1 mux) in both
-modes at slow_hot, slice extracted, made by ``make plots`` on the design of
-commit 1059cbb, before the read-energy change (not redrawn since):
+modes at slow_hot, slice extracted, made by ``make plots`` in the clean
+clone of commit 74f1091 after its CI run:
 
 .. image:: read_waveforms.png
 

@@ -360,12 +360,13 @@ macro's own clk-to-q is in the last line.
      - 4.67
    * - macro clk to q, with clock buffers and latches, against 5.0 ns
      - 4.50
-     - 5.55
-     - 4.75
+     - 5.64
+     - 4.85
 
-The macro's figures are the CI run of commit 9bbc2d9 (worst of both
-patterns), before wl_en was gated by group, which made the column bench
-50 ps slower at slow_cold. The gap and the strobe take 2.2 ns at slow_cold, because the
+The macro's figures are the CI run of commit 74f1091 (worst of both
+patterns); they were 5.55 and 4.75 ns in the CI run of commit 9bbc2d9,
+before wl_en was gated by group, which made the column bench 50 ps slower
+at slow_cold. The gap and the strobe take 2.2 ns at slow_cold, because the
 unit nand2s that drive the phase-L and strobe trunks each carry the four
 slices (46 and 35 fF), and that puts the macro over the 5.0 ns aim, though
 under the specification's 6 ns. Wider drivers there are the next step for

@@ -46,46 +46,41 @@ Icarus and goes through the stock OpenROAD flow to sky130_fd_sc_hd.
 ## Results
 
 The figures below carry the slice's extraction wherever a bench holds the
-slice. They come from the clean-clone CI run of commit 9bbc2d9 (`.ci/run`
-with an empty HOME, 8 cores, 8 jobs; its own table is
-`build/signoff/flest/spec/table.md`, and each run's log is under
-`build/signoff/flest/spec/`), except the rows marked e6f8926 or b0fa22e. Commit
-e6f8926 loads the column, gap and offset benches' phase trunks as the
-macro's four drawn slices do, on the same circuit, after the CI run of
-9bbc2d9 found the model 10.9 to 12.0% fast against the transistors
-(doc/failures.rst). Commit b0fa22e gates wl_en by predecode group, ends a
-normal read's wordline from s5, quiets the test tap line and widens the
-head dummy. Their rows are nominal `signoff sim` runs of the named bench at
-the five corners, and for read_energy of the macro at typ. The slice's DRC, LVS and offset are the CI run's
-`signoff run signoff/slice.toml`, which ended SIGNOFF PASS.
+slice; the array, decoders and timing chain are schematics. They come from
+the clean-clone CI run of commit 74f1091 (`.ci/run` with an empty HOME, 8
+cores, 8 jobs; its own table is `build/signoff/flest/spec/table.md`, and
+each run's log is under `build/signoff/flest/spec/`). The slice's DRC, LVS
+and offset are the same run's `signoff run signoff/slice.toml`, which ended
+SIGNOFF PASS; `signoff run signoff/flest.toml` ended SIGNOFF OPEN on
+read_energy alone, which `signoff/pending` holds.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_typ | 0 bit errors | 0 | typ, patterns 0 and 1 |
-| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 (access 2.54 ns at disturb_hot, 4.19 ns at write_cold) |
-| access_time | at most 6.0 ns, extracted | 5.55 ns | slow_cold, pattern 1 (slow_hot 4.75 ns, typ 2.84 ns) |
-| offset_sigma | at most 10 mV, extracted | 4.30 mV | typ, 1.5 V, 100 samples, in both configurations |
+| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 (access 2.59 ns at disturb_hot, 4.28 ns at write_cold) |
+| access_time | at most 6.0 ns, extracted | 5.64 ns | slow_cold, pattern 1 (slow_hot 4.85 ns, typ 2.89 ns) |
+| offset_sigma | at most 10 mV, extracted | 4.38 mV | typ, 1.5 V, 100 samples, in both configurations |
 | column_reads | 0 failed reads | 0 | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
 | column_reads_1v35 (stretch) | 0 failed reads | 0 | slow_cold and slow_hot at 1.35 V, 100 samples each |
-| split | at least 100 mV | 242 mV | slow_hot, nominal (typ 321 mV), b0fa22e |
-| test_split_share | 40 to 60% | 50.0 to 53.6% | every corner, nominal, b0fa22e |
-| test_reads | 0 failed reads | 0 | every corner, nominal, both data, b0fa22e |
-| read_energy | at most 3.0 pJ | 4.49 pJ, pending | typ, pattern 0, b0fa22e (4.62 pJ in the CI run of 9bbc2d9, 6.43 pJ before the read path was lightened) |
+| split | at least 100 mV | 243 mV | slow_hot, nominal (typ 322 mV) |
+| test_split_share | 40 to 60% | 49.6 to 53.5% | every corner, nominal |
+| test_reads | 0 failed reads | 0 | every corner, nominal, both data |
+| read_energy | at most 3.0 pJ | 4.49 pJ, pending | typ, pattern 0 (4.62 pJ in the CI run of 9bbc2d9, 6.43 pJ before the read path was lightened) |
 | address_pass | 0 bit errors | 0 | typ, pattern 2 |
 | test_mode_pass | 0 bit errors | 0 | typ, patterns 0 and 1, tm 1 |
-| old_row_peak | at most 10% of vdd | 0.04% | every corner, nominal, 20 ps before the latch's last moment |
-| write_margin | at least 0 ps | 501 ps | disturb_hot, both modes, nominal, b0fa22e |
-| write_mismatch | at least 0 ps | 892 ps | write_cold, 100 samples |
+| old_row_peak | at most 10% of vdd | 0.02% | every corner, nominal, 20 ps before the latch's last moment |
+| write_margin | at least 0 ps | 495 ps | disturb_hot, both modes, nominal |
+| write_mismatch | at least 0 ps | 1231 ps | write_cold, 100 samples |
 | disturb_mismatch | 0 flipped cells | 0 | disturb_hot, 100 samples |
-| gap_slack | at least 0 ps | 176 ps of a 645 ps gap | disturb_hot, nominal, b0fa22e |
-| model_access | at most 10% | 4.88% | write_cold (3.52 to 4.88% over the five corners), e6f8926; 10.9 to 12.0% in the CI run of 9bbc2d9 |
-| model_split | at least 100 mV | 158 mV | slow_hot, model, sense-node split in normal mode, e6f8926 |
-| setup_address, setup_data, setup_wen | at most 250 ps | 174, 80, 226 ps | slow_cold, schematic |
+| gap_slack | at least 0 ps | 176 ps of a 645 ps gap | disturb_hot, nominal |
+| model_access | at most 10% | 4.30% | write_cold (2.86 to 4.30% over the five corners) |
+| model_split | at least 100 mV | 163 mV | slow_hot, model, sense-node split in normal mode |
+| setup_address, setup_data, setup_wen | at most 250 ps | 188, 80, 91 ps | slow_cold, schematic |
 | hold_address, hold_data, hold_wen | at most 100 ps | 7, 2, 7 ps | disturb_hot, schematic |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0, 0 | March C- over the model in Icarus, both modes, 11 fault cases (one listed miss) |
 | bist_setup_slack, bist_hold_slack | at least 0 ns | 12.09, 0.18 ns | stock flow, slow and fast sky130_fd_sc_hd corners, 5% derate |
 | bist_route | 0 violations | 0 | stock flow, 77 by 77 um die |
-| slice drc, lvs | clean | clean | `signoff run signoff/slice.toml`, 11.2 by 50.3 um |
+| slice drc, lvs | clean | clean | `signoff run signoff/slice.toml`, 616 um2 at 11.2 um wide |
 
 Read energy by group of nets, from the energy bench at typ with the slice
 extracted (`make energy`, `signoff sim` on commit b0fa22e; 6.59 pJ before
@@ -104,15 +99,11 @@ the read path was lightened, doc/energy.rst):
 | output latches and q | 0.53 | 0.40 |
 | total | 4.66 | 2.80 |
 
-Five of the seven planted faults were caught in the CI run of commit
-9bbc2d9: test_tap_on_normal (test_split_share), phase_l_on_phase_s
-(gap_slack), column_decode_slip (split), saen_beside_dl (test_reads, a
-layout fault) and march_skip_read (bist_bench). Two faults of the model
-were not: model_gap_dropped, because its row model_access_slow_cold failed
-without it, and pass_gate_long, because the model bench stopped on an
-unresolved model read and gave no split. On commit e6f8926, outside CI, the
-first reads 27.5% at slow_cold against 4.7% without it and the second a model split of
-80.5 mV at slow_hot against 158 mV (doc/failures.rst).
+All seven planted faults were caught in the CI run of commit 74f1091:
+test_tap_on_normal (test_split_share), phase_l_on_phase_s (gap_slack),
+column_decode_slip (split), saen_beside_dl (test_reads, a layout fault),
+march_skip_read (bist_bench), model_gap_dropped (model_access_slow_cold)
+and pass_gate_long (model_split).
 
 What is not met is listed in `signoff/pending`, which `make test` prints:
 read_energy, the CI budget, one item of the read-energy plan (the
@@ -125,8 +116,8 @@ Two commands set everything up:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, writes the array and stimulus decks, draws the slice, and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not. On a clean clone with an empty HOME it took 25 minutes on 8 cores (commit 1059cbb) |
-| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 64 minutes on 8 cores (the CI run of commit 681a377, which ended SIGNOFF FAIL on setup_wen, which the next commit mends, doc/failures.rst) |
+| `make` | netlists the cells, writes the array and stimulus decks, draws the slice, and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not. On a clean clone with an empty HOME it took 20 minutes on 8 cores (commit 74f1091) |
+| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 66 minutes on 8 cores (the CI run of commit 74f1091, which ended SIGNOFF OPEN on read_energy, held in `signoff/pending`) |
 
 Other targets:
 
@@ -152,25 +143,24 @@ verdict is SIGNOFF OPEN.
 
 ## Run time
 
-The CI run of commit 9bbc2d9 took 85 minutes on 8 cores with 8 jobs (5077 s
-for `make test`) and 623 CPU-minutes (user and system time of `.ci/run`),
-against 81 minutes and 615 CPU-minutes for commit 1059cbb before the
-read-energy change. The CI run of commit 681a377, which gates wl_en by group,
-took 64 minutes (3824 s for `make test`) and 479 CPU-minutes; its 13 macro
-runs took 1057 to 1449 s each, 266 CPU-minutes in all. The runs of
-9bbc2d9, by bench (mean wall seconds of each bench's run folders, each run
-on one thread):
+The clean-clone CI run of commit 74f1091 took 66 minutes on 8 cores with 8
+jobs (3937 s for `make test`) and 495 CPU-minutes (user and system time of
+`.ci/run`), against 85 minutes and 623 CPU-minutes for commit 9bbc2d9 and
+64 minutes and 479 CPU-minutes for commit 681a377. Gating wl_en by group
+made each whole-macro run about 30% shorter. The runs of 74f1091, by bench
+(mean wall seconds of each bench's run folders, each run on one thread;
+9bbc2d9 in brackets):
 
 | Bench | Seconds a run | Runs in CI | CPU-minutes |
 |---|---|---|---|
-| macro (13 row runs) | 1724 | 13 | 373 |
-| column (5 corners, 400 mismatch samples) | 18.0 | 405 | 122 |
-| disturb (100 samples) | 27.6 | 100 | 46 |
-| write (5 corners, 100 samples) | 20.3 | 105 | 36 |
-| offset (100 samples here, 100 in the slice's configuration on one core) | 6.4, 19.6 | 200 | 43 |
-| race (5 corners) | 159 | 5 | 13 |
-| setup_hold (5 corners) | 110 | 5 | 9 |
-| gap (5 corners) | 15.8 | 5 | 1.3 |
+| macro (13 row runs) | 1215 (1724) | 13 | 263 (373) |
+| column (5 corners, 400 mismatch samples) | 14.2 (18.0) | 405 | 96 (122) |
+| disturb (100 samples) | 24.1 (27.6) | 100 | 40 (46) |
+| write (5 corners, 100 samples) | 18.3 (20.3) | 105 | 32 (36) |
+| offset (100 samples here, 100 in the slice's configuration on one core) | 4.0, 9.9 (6.4, 19.6) | 200 | 23 (43) |
+| race (5 corners) | 159 (159) | 5 | 13 (13) |
+| setup_hold (5 corners) | 114 (110) | 5 | 10 (9) |
+| gap (5 corners) | 15.1 (15.8) | 5 | 1.3 (1.3) |
 
 The model bench (5 corners and the model's faults), the other faults, the
 stock flow and the controller's benches are not in this table; in the CI
@@ -183,14 +173,16 @@ which slowed its runs somewhat. Run to run, the time here varies by 5 to
 This is over the project's budget of 450 CPU-minutes and 60 minutes on 8
 cores, and far over the specification's aim of 30 minutes, so
 `signoff/pending` lists it (ci_cpu_budget). The 13 whole-macro runs alone
-take 373 CPU-minutes, so they need two rounds of the 8 cores. The three runs of the project rows address_pass
+take 263 CPU-minutes, so they need two rounds of the 8 cores. The three runs of the project rows address_pass
 and test_mode_pass come after every locked row's runs in signoff's queue,
 so they start only once the mismatch samples are done (52 minutes into the
 rows). The cores also slow each
 other: one column run takes 15.5 s of CPU alone and 19.7 s with 8 at once.
-The ten locked macro runs, 286 CPU-minutes, are more than 8 cores give in
-30 minutes and more than 2 cores give in 120 minutes, so those two stay out
-of reach while the specification runs the whole macro at every corner.
+The ten locked macro runs took 204 CPU-minutes in the run of 74f1091, 1132
+to 1379 s each, so 8 cores need two rounds of them (about 45 minutes) and 2
+cores about 100 minutes, before the rest of the rows; the 30-minute aim
+stays out of reach while the specification runs the whole macro at every
+corner.
 
 Every simulation runs on one thread with ngspice's `trtol=1`. The levers
 kept on top of it each moved every row's figure by less than 1% at typ and
