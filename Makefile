@@ -11,8 +11,9 @@ HOME ?= /tmp
 
 all: macro
 
-netlists: $(NETLISTS) spice/array.sp spice/column_array.sp benches/macro_stimulus.sp benches/energy_stimulus.sp \
-          benches/model_read_stimulus.sp
+STIMULI := benches/macro_stimulus.sp benches/energy_stimulus.sp benches/model_read_stimulus.sp benches/share_stimulus.sp
+
+netlists: $(NETLISTS) spice/array.sp spice/column_array.sp $(STIMULI)
 
 # xschem comments out the top cell's .subckt lines; ngspice needs them.
 build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -25,7 +26,7 @@ build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
 spice/array.sp spice/column_array.sp &: spice/array.py
 	python3 spice/array.py
 
-benches/macro_stimulus.sp benches/energy_stimulus.sp benches/model_read_stimulus.sp &: tools/stimulus.py
+$(STIMULI) &: tools/stimulus.py
 	python3 tools/stimulus.py
 
 macro: netlists layout

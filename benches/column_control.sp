@@ -17,11 +17,11 @@ xrowgate vss vss row vdd vss nor2
 xrowdrive row wl_en3 wl vdd vss wl_driver
 
 * enable inputs of the group's 3 other rows, 3.3 fF each, and the group's
-* line from the chain past 16 rows; the other groups stay low
+* line, the far group's length; the other groups stay low
 cwlen3 wl_en3 vss 20f
-cwlen0 wl_en0 vss 16f
-cwlen1 wl_en1 vss 18f
-cwlen2 wl_en2 vss 21f
+cwlen0 wl_en0 vss 23f
+cwlen1 wl_en1 vss 23f
+cwlen2 wl_en2 vss 23f
 
 .include other_slices.sp
 

@@ -71,8 +71,11 @@ cgroup0 group0 vss 2.5f
 cgroup1 group1 vss 5f
 cgroup2 group2 vss 7.5f
 cgroup3 group3 vss 10f
-cwlen0 wl_en0 vss 2.5f
-cwlen1 wl_en1 vss 5f
-cwlen2 wl_en2 vss 7.5f
+* Every wordline enable is run to the far group's length, folded where its
+* group lies nearer, because phase S is timed from one dummy enable loaded
+* as the far group.
+cwlen0 wl_en0 vss 10f
+cwlen1 wl_en1 vss 10f
+cwlen2 wl_en2 vss 10f
 cwlen3 wl_en3 vss 10f
 .ends row_decoder

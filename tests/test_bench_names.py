@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DECKS = ("macro.sp", "model_read.sp", "energy.sp")
+DECKS = ("macro_harness.sp", "energy.sp")
 
 
 def slice_nets():

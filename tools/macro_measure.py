@@ -33,14 +33,14 @@ def parse_number(token, line_number):
     return value
 
 
-def load(path):
+def load(path, vectors=VECTORS):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
 
     times = []
-    signals = {name: [] for name in VECTORS}
-    needed = 2 * len(VECTORS)
+    signals = {name: [] for name in vectors}
+    needed = 2 * len(vectors)
     with path.open() as handle:
         for line_number, line in enumerate(handle, 1):
             tokens = line.split()
@@ -56,7 +56,7 @@ def load(path):
             if times and time < times[-1]:
                 raise MeasureError(f"line {line_number}: time goes back to {time:g} s")
             times.append(time)
-            for position, name in enumerate(VECTORS):
+            for position, name in enumerate(vectors):
                 signals[name].append(parse_number(tokens[2 * position + 1], line_number))
 
     if len(times) < 2:
@@ -121,18 +121,23 @@ def integrate(times, values, start, stop):
 
 # figures
 
-def measure(times, signals):
+def supply(times, signals, end):
+    """The run's median supply, once the run is known to cover the first rise to the end."""
     if times[0] > stimulus.FIRST_RISE:
         raise MeasureError(f"run starts at {times[0] * 1e9:g} ns, after the first clock rise")
-    if times[-1] < stimulus.RUN_END - END_TOLERANCE:
+    if times[-1] < end - END_TOLERANCE:
         raise MeasureError(f"run stops at {times[-1] * 1e9:g} ns, before the last cycle ends "
-                           f"at {stimulus.RUN_END * 1e9:g} ns")
-
-    pattern = level_of(signals["pat"], "pattern", {0, 1, 2})
-    level_of(signals["tmv"], "tm", {0, 1})
+                           f"at {end * 1e9:g} ns")
     vdd = sorted(signals["vdd"])[len(times) // 2]
     if vdd <= 0:
         raise MeasureError(f"supply reads {vdd:g} V")
+    return vdd
+
+
+def measure(times, signals):
+    vdd = supply(times, signals, stimulus.RUN_END)
+    pattern = level_of(signals["pat"], "pattern", {0, 1, 2})
+    level_of(signals["tmv"], "tm", {0, 1})
     threshold = vdd / 2
 
     clock_rises = [time for time, rising in crossings(times, signals["clk"], threshold) if rising]
@@ -188,28 +193,32 @@ def measure(times, signals):
     }
 
 
-def default_path():
+def run(argv, name, file_name, measure_file):
+    """Command line of a wrdata measure: an optional FILE, else file_name in $SIGNOFF_DIR."""
+    if len(argv) > 1:
+        print(f"usage: {name}.py [FILE]", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR")
-    return Path(folder) / "macro.dat" if folder else Path("macro.dat")
+    if argv:
+        path = Path(argv[0])
+    else:
+        path = Path(folder) / file_name if folder else Path(file_name)
+
+    try:
+        lines = measure_file(path)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in lines:
+        text = f"{value:.4f}" if isinstance(value, float) else str(value)
+        print(f"{figure} = {text}")
+    return 0
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: macro_measure.py [FILE]", file=sys.stderr)
-        return 2
-    path = Path(argv[0]) if argv else default_path()
-
-    try:
-        figures = measure(*load(path))
-    except MeasureError as error:
-        print(f"macro_measure: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        text = f"{value:.4f}" if isinstance(value, float) else str(value)
-        print(f"{name} = {text}")
-    return 0
+    return run(argv, "macro_measure", "macro.dat", lambda path: measure(*load(path)).items())
 
 
 if __name__ == "__main__":

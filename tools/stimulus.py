@@ -35,6 +35,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_OUT = ROOT / "benches" / "macro_stimulus.sp"
 ENERGY_OUT = ROOT / "benches" / "energy_stimulus.sp"
 MODEL_OUT = ROOT / "benches" / "model_read_stimulus.sp"
+SHARE_OUT = ROOT / "benches" / "share_stimulus.sp"
 
 # energy deck: four reads that toggle q, one write, one idle cycle, on an
 # array that already holds pattern 0
@@ -48,8 +49,15 @@ ENERGY_ARRAY_PATH = "xcore.xarray"
 # both modes, on an array that holds pattern 0; the first read is not timed
 MODEL_READS = ((61, 0), (60, 0), (0, 0), (60, 1), (0, 1))
 MODEL_CYCLES = len(MODEL_READS)
-MODEL_END = FIRST_RISE + MODEL_CYCLES * PERIOD
 MODEL_ARRAY_PATH = "xflest.xcore.xarray"
+
+# share deck: words of select 1 (data 0) and select 2 (data 1) in row 1 of
+# the nearest group and row 15 of the farthest, normal then test mode, on an
+# array that holds pattern 0
+SHARE_WORDS = (5, 6, 61, 62)
+SHARE_READS = tuple((address, test) for test in (0, 1) for address in SHARE_WORDS)
+SHARE_CYCLES = len(SHARE_READS)
+SHARE_END = FIRST_RISE + SHARE_CYCLES * PERIOD
 
 
 @dataclass(frozen=True)
@@ -245,14 +253,16 @@ def energy_points(pin):
     return input_points(pin, energy_pin_levels(pin), ENERGY_CYCLES, ENERGY_END)
 
 
-def model_pin_levels(pin):
-    return step_pin_levels(pin, [Step(address, test=bool(test)) for address, test in MODEL_READS])
+def read_pin_levels(pin, reads):
+    return step_pin_levels(pin, [Step(address, test=bool(test)) for address, test in reads])
 
 
-def model_points(pin):
+def read_points(pin, reads):
+    """Points of a pin in a deck of reads alone, each an (address, test) pair."""
     if pin == "clk":
-        return clock_points(MODEL_CYCLES)
-    return input_points(pin, model_pin_levels(pin), MODEL_CYCLES, MODEL_END)
+        return clock_points(len(reads))
+    end = FIRST_RISE + len(reads) * PERIOD
+    return input_points(pin, read_pin_levels(pin, reads), len(reads), end)
 
 
 def written_state(array_path=ENERGY_ARRAY_PATH):
@@ -283,8 +293,8 @@ def render_energy():
     return deck_text(sources, "array holds pattern 0", written_state())
 
 
-def render_model():
-    sources = [pwl_line(pin, model_points(pin)) for pin in INPUT_PINS]
+def render_reads(reads):
+    sources = [pwl_line(pin, read_points(pin, reads)) for pin in INPUT_PINS]
     return deck_text(sources, "array holds pattern 0", written_state(MODEL_ARRAY_PATH))
 
 
@@ -299,11 +309,13 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=DEFAULT_OUT)
     parser.add_argument("--energy-out", type=Path, default=ENERGY_OUT)
     parser.add_argument("--model-out", type=Path, default=MODEL_OUT)
+    parser.add_argument("--share-out", type=Path, default=SHARE_OUT)
     arguments = parser.parse_args(argv)
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
     arguments.out.write_text(render())
     arguments.energy_out.write_text(render_energy())
-    arguments.model_out.write_text(render_model())
+    arguments.model_out.write_text(render_reads(MODEL_READS))
+    arguments.share_out.write_text(render_reads(SHARE_READS))
 
 
 if __name__ == "__main__":
