@@ -13,7 +13,7 @@ Every figure here says where it comes from: *model* (the real-number model,
 model/flest_model.sv), *schematic* (ngspice on the transistor netlists) or
 *extracted* (ngspice with the drawn sense slice's extraction, capacitance
 only). Each names its run. "The CI run" is the clean-clone ``.ci/run`` of
-commit 74f1091, whose tables are under ``build/signoff/flest/spec/``.
+commit 674a227, whose tables are under ``build/signoff/flest/spec/``.
 
 Ports
 -----
@@ -97,7 +97,7 @@ controller's flow takes them as its output constraints:
      - Hold, worst (ps)
    * - a[5:0] (row 3 to row 7, select 1 to 2, before a write)
      - 250
-     - 188 (slow_cold)
+     - 158 (slow_cold)
      - 100
      - 7 (disturb_hot)
    * - d[3:0]
@@ -107,7 +107,7 @@ controller's flow takes them as its output constraints:
      - 2 (disturb_hot)
    * - wen
      - 250
-     - 91 (slow_cold)
+     - 78 (slow_cold)
      - 100
      - 7 (disturb_hot)
 
@@ -122,23 +122,23 @@ negative hold meaning that the input may move before the rise:
      - d setup, hold
      - wen setup, hold
    * - typ
-     - 82, 2
+     - 67, 2
      - 24, 0
-     - 39, 4
+     - 36, 4
    * - slow_cold
-     - 188, -32
+     - 158, -32
      - 80, -38
-     - 91, -31
+     - 78, -31
    * - slow_hot
-     - 125, -13
+     - 119, -13
      - 50, -18
      - 66, -11
    * - write_cold
-     - 115, -14
+     - 111, -14
      - 42, -11
-     - 63, -12
+     - 60, -12
    * - disturb_hot
-     - 91, 7
+     - 59, 7
      - 15, 2
      - 31, 7
 
@@ -160,29 +160,29 @@ reading that run):
      - Model against a transistor read
    * - typ
      - tt, 1.8 V, 27 C
-     - 2.89
+     - 2.88
      - 2.90
-     - 3.3%
+     - 3.4%
    * - slow_cold
      - ss, 1.5 V, -40 C
-     - 5.64
-     - 5.77
-     - 4.0%
+     - 5.66
+     - 5.78
+     - 3.9%
    * - slow_hot
      - ss, 1.5 V, 105 C
      - 4.85
      - 4.90
-     - 3.9%
+     - 4.1%
    * - write_cold
      - fs, 1.5 V, -40 C
-     - 4.28
-     - 4.38
-     - 4.3%
+     - 4.26
+     - 4.37
+     - 4.1%
    * - disturb_hot
      - sf, 1.95 V, 105 C
      - 2.59
      - 2.60
-     - 2.9%
+     - 2.8%
 
 The model column is the model's worst normal read in the model bench, and
 the last column the row model_access (the largest error over four reads of
@@ -224,7 +224,7 @@ Electrical characteristics
      - extracted
      - typ
    * - Read access, clk to q
-     - 5.64 ns at most (limit 6 ns)
+     - 5.66 ns at most (limit 6 ns)
      - extracted
      - slow_cold; 4.85 ns at slow_hot
    * - Sense amplifier offset sigma, untrimmed, 100 samples
@@ -240,7 +240,8 @@ Electrical characteristics
      - extracted
      - slow_hot; 569 mV at slow_cold
    * - Test-mode split as a share of the normal split
-     - 49.6 to 53.5% (limits 40 to 60%)
+     - 49.6 to 53.5% in the critical column (row 15); 51.4 to 56.2% in the
+       whole macro, rows 1 and 15 (limits 40 to 60%)
      - extracted
      - every corner
    * - Write margin, storage node trip before the wordline falls
@@ -260,7 +261,7 @@ Electrical characteristics
      - schematic
      - every corner
    * - Read energy an access
-     - 4.49 pJ (limit 3 pJ, not met)
+     - 4.48 pJ (limit 3 pJ, not met)
      - extracted
      - typ
    * - Write cycle; clocked idle cycle
@@ -268,7 +269,7 @@ Electrical characteristics
      - extracted
      - typ, energy bench
    * - Model access against transistors
-     - 4.3% at most (limit 10%)
+     - 4.1% at most (limit 10%)
      - model
      - every corner
    * - Sense-node split at phase S, normal mode
@@ -276,7 +277,7 @@ Electrical characteristics
      - model
      - slow_hot
 
-The figures are from the CI run of commit 74f1091, except the write and
+The figures are from the CI run of commit 674a227, except the write and
 idle energy, which are the energy bench at typ, ``signoff sim`` on commit
 b0fa22e.
 
@@ -285,7 +286,7 @@ typical. Its budget by block is in doc/energy.rst.
 
 One read of the critical column (its far cell, behind the 4:1 mux) in both
 modes at slow_hot, slice extracted, made by ``make plots`` in the clean
-clone of commit 74f1091 after its CI run:
+clone of commit 674a227 after its CI run:
 
 .. image:: read_waveforms.png
 
@@ -376,7 +377,7 @@ slow_hot, is still 9 offset sigma from zero.
 Known limits
 ------------
 
-- Read energy is 4.49 pJ an access at typical against the specification's
+- Read energy is 4.48 pJ an access at typical against the specification's
   3 pJ (signoff/pending holds it after five recorded attempts).
 - The wordline ends 34 to 83 ps after phase S in normal reads and 116 to
   273 ps in test reads, so the bitlines keep falling after the sense nodes

@@ -666,6 +666,12 @@ of commit 9bbc2d9.
        (CI run of commit 9bbc2d9), 3.58 pJ on the schematic (energy bench);
        4.67 pJ in the energy bench and 4.49 pJ in the macro on commit
        b0fa22e; the row stays pending.
+   * - E8
+     - minor
+     - Found after the build: the near groups' wl_en carried less wire than
+       the dummy enable, so their share reached 62.4% at disturb_hot.
+     - Every wl_en carries the far group's 10 fF.
+     - test_share_groups, five corners.
 
 The changed plan (one phase generator, an isolation pair on each slice's
 phase S, static read selects, the head switch held on in precharge) went to

@@ -425,6 +425,31 @@ write_n, so a read rests as a write does. setup_wen is then 91 ps at
 slow_cold and 66 ps at slow_hot (``signoff sim`` of the setup_hold bench
 at both corners), and the nominal write margin moves by under 6 ps.
 
+Near groups' wordlines opened early
+-----------------------------------
+
+The wordline enables of the four predecode groups carried the wire of their
+own distance from the timing chain, 2.5, 5, 7.5 and 10 fF, while phase S is
+timed from one dummy enable loaded as the farthest group. The near groups'
+wordlines therefore rose earlier against phase S, and the shorter test
+window gained the larger share. The column bench hangs its one row on
+``wl_en3``, so every share figure came from the far group. The share bench
+(benches/share.sp) reads the same data in row 1 of group 0 and row 15 of
+group 3. Run on the circuit of commit 062ece4 (``signoff sim`` with the
+deck of commit 674a227), it gave word 6 a share of 60.7% at slow_hot, 60.9%
+at typ and 62.4% at disturb_hot, against 56.2, 55.2 and 56.2% for word 62.
+Every enable now carries the far group's 10 fF, folded where its group lies
+nearer. In the CI run of commit 674a227 row 1 reads within 0.7 points of
+row 15 at the five corners (51.4 to 56.2% over both), and read_energy is
+4.48 pJ against 4.49 pJ before. The extra wire switches at most 7.5 fF a
+read, about 24 fJ at typ.
+
+A one-off run of words 0 to 7 (rows 0 and 1, each column in both data, with
+device bypass, not kept as a bench) gave shares of 49.1 to 56.4% at typ,
+slow_hot and disturb_hot after the change, and 55.7 to 62.4% before. The
+share moves by about 3 points with the column and the data of the row's
+other words. That spread was not traced further.
+
 Open: read energy
 -----------------
 

@@ -34,11 +34,20 @@ moves by less than 1% against the run without it, at typ and slow_cold:
      - column
      - 0.61
      - none: the normal reads are the same lines of the same run
+   * - KLU
+     - share
+     - about 0.5 (wall time beside other runs)
+     - 0.05% (test share, slow_cold)
 
 The 1.35 V samples serve the stretch row column_reads_1v35, which judges
 the normal reads alone, and the screen (tools/screen.py), which reads their
 normal reads too. The 1.5 V samples keep their test-mode reads, because the
 screen reads those.
+
+The share deck's solver was chosen by ``signoff sim`` of its deck at typ and
+slow_cold on the circuit of commit 674a227, each variant beside four to
+seven other runs. With KLU no figure moved by more than 0.05% against the
+default solver, and a run took 235 to 238 s against 459 to 474 s.
 
 Each job holds one ngspice run. A macro run peaks at about 1.9 GB, so
 ``make test`` runs as many jobs as there are cores or 2.2 GB blocks of free
@@ -153,6 +162,9 @@ Tried and not kept:
 - KLU with bypass in the gap deck moved its slack by 2.5% and its fitted
   VDSAT by 11% at slow_cold.
 - KLU in the race deck moved the old row's peak by 1.2% at typ.
+- Device bypass on top of KLU in the share deck moved word 5's normal split
+  by 1.42% and its share by 1.48% at slow_cold (0.50% at typ), and gained
+  little time at slow_cold (229 against 235 s beside other runs).
 - KLU in the offset deck left the figure unchanged but took 3.7 times the
   CPU, because its search runs many short transients.
 - ``set ngbehavior=hs`` in place of signoff's ``hsa`` gave a column run

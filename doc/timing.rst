@@ -58,6 +58,11 @@ select taken by the latches at their last moment has settled, so that a
 write to row 7 after row 3, which are in different groups, never opens
 row 3.
 
+Every group's ``wl_en`` carries the farthest group's 10 fF of wire, folded
+where the group lies nearer, because phase S is timed from the one dummy
+enable, which is loaded as that group. Each group's wordline then opens and
+closes against phase S alike.
+
 The dummy row is a quarter of a row: two cells with their supply and
 bitlines on vss, the chain's first gate and 2 fF of wire, on a quarter of a
 row driver enabled by ``dummy_en``. ``dummy_en`` carries a group's load
@@ -222,6 +227,47 @@ rows are ``make crossings`` (tools/crossings.py) on the same tree.
      - 50.9 to 53.6
      - 125 to 129, 43 to 50
 
+The column bench's row hangs on ``wl_en3``, the farthest group. The share
+bench (benches/share.sp) reads the whole macro at words 5 and 6 of row 1, in
+the nearest group, and words 61 and 62 of row 15, which hold the same data
+in the same columns (0 on column 1, 1 on column 2), and its row
+test_share_groups holds each word's share at every corner. In the CI run of
+commit 674a227 the two rows agree within 0.7 points:
+
+.. list-table:: Share bench, whole macro, nominal, slice extracted
+   :header-rows: 1
+
+   * - Corner
+     - Normal split (mV)
+     - Test split (mV)
+     - Share, words 5 and 6 (%)
+     - Share, words 61 and 62 (%)
+   * - typ
+     - 347 to 356
+     - 184 to 196
+     - 52.8, 55.1
+     - 52.7, 55.2
+   * - slow_cold
+     - 597 to 607
+     - 310 to 316
+     - 52.0, 52.4
+     - 51.4, 51.7
+   * - slow_hot
+     - 260 to 268
+     - 140 to 150
+     - 53.8, 56.2
+     - 54.0, 56.2
+   * - write_cold
+     - 384 to 392
+     - 204 to 213
+     - 53.2, 54.3
+     - 52.8, 54.3
+   * - disturb_hot
+     - 312 to 326
+     - 167 to 182
+     - 53.1, 55.9
+     - 53.6, 56.2
+
 The smallest normal split among the locked corners is 242 mV at slow_hot.
 The cold corners read larger splits than the hot ones on the same process,
 because the cell's long pass gate gains more current at -40 C than the
@@ -360,10 +406,10 @@ macro's own clk-to-q is in the last line.
      - 4.67
    * - macro clk to q, with clock buffers and latches, against 5.0 ns
      - 4.50
-     - 5.64
+     - 5.66
      - 4.85
 
-The macro's figures are the CI run of commit 74f1091 (worst of both
+The macro's figures are the CI run of commit 674a227 (worst of both
 patterns); they were 5.55 and 4.75 ns in the CI run of commit 9bbc2d9,
 before wl_en was gated by group, which made the column bench 50 ps slower
 at slow_cold. The gap and the strobe take 2.2 ns at slow_cold, because the

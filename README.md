@@ -47,7 +47,7 @@ Icarus and goes through the stock OpenROAD flow to sky130_fd_sc_hd.
 
 The figures below carry the slice's extraction wherever a bench holds the
 slice; the array, decoders and timing chain are schematics. They come from
-the clean-clone CI run of commit 74f1091 (`.ci/run` with an empty HOME, 8
+the clean-clone CI run of commit 674a227 (`.ci/run` with an empty HOME, 8
 cores, 8 jobs; its own table is `build/signoff/flest/spec/table.md`, and
 each run's log is under `build/signoff/flest/spec/`). The slice's DRC, LVS
 and offset are the same run's `signoff run signoff/slice.toml`, which ended
@@ -57,15 +57,16 @@ read_energy alone, which `signoff/pending` holds.
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | function_typ | 0 bit errors | 0 | typ, patterns 0 and 1 |
-| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 (access 2.59 ns at disturb_hot, 4.28 ns at write_cold) |
-| access_time | at most 6.0 ns, extracted | 5.64 ns | slow_cold, pattern 1 (slow_hot 4.85 ns, typ 2.89 ns) |
+| bit_errors | 0 bit errors | 0 | all five corners, patterns 0 and 1 (access 2.59 ns at disturb_hot, 4.26 ns at write_cold) |
+| access_time | at most 6.0 ns, extracted | 5.66 ns | slow_cold, pattern 1 (slow_hot 4.85 ns, typ 2.88 ns) |
 | offset_sigma | at most 10 mV, extracted | 4.38 mV | typ, 1.5 V, 100 samples, in both configurations |
 | column_reads | 0 failed reads | 0 | slow_cold and slow_hot, 100 samples each; 0 at every corner nominal |
 | column_reads_1v35 (stretch) | 0 failed reads | 0 | slow_cold and slow_hot at 1.35 V, 100 samples each |
 | split | at least 100 mV | 243 mV | slow_hot, nominal (typ 322 mV) |
-| test_split_share | 40 to 60% | 49.6 to 53.5% | every corner, nominal |
+| test_split_share | 40 to 60% | 49.6 to 53.5% | every corner, nominal, critical column (row 15) |
+| test_share_groups | 40 to 60% | 51.4 to 56.2% | every corner, nominal, whole macro, a word of each data in rows 1 and 15 |
 | test_reads | 0 failed reads | 0 | every corner, nominal, both data |
-| read_energy | at most 3.0 pJ | 4.49 pJ, pending | typ, pattern 0 (4.62 pJ in the CI run of 9bbc2d9, 6.43 pJ before the read path was lightened) |
+| read_energy | at most 3.0 pJ | 4.48 pJ, pending | typ, pattern 0 (4.62 pJ in the CI run of 9bbc2d9, 6.43 pJ before the read path was lightened) |
 | address_pass | 0 bit errors | 0 | typ, pattern 2 |
 | test_mode_pass | 0 bit errors | 0 | typ, patterns 0 and 1, tm 1 |
 | old_row_peak | at most 10% of vdd | 0.02% | every corner, nominal, 20 ps before the latch's last moment |
@@ -73,9 +74,9 @@ read_energy alone, which `signoff/pending` holds.
 | write_mismatch | at least 0 ps | 1231 ps | write_cold, 100 samples |
 | disturb_mismatch | 0 flipped cells | 0 | disturb_hot, 100 samples |
 | gap_slack | at least 0 ps | 176 ps of a 645 ps gap | disturb_hot, nominal |
-| model_access | at most 10% | 4.30% | write_cold (2.86 to 4.30% over the five corners) |
+| model_access | at most 10% | 4.15% | write_cold (2.82 to 4.15% over the five corners) |
 | model_split | at least 100 mV | 163 mV | slow_hot, model, sense-node split in normal mode |
-| setup_address, setup_data, setup_wen | at most 250 ps | 188, 80, 91 ps | slow_cold, schematic |
+| setup_address, setup_data, setup_wen | at most 250 ps | 158, 80, 78 ps | slow_cold, schematic |
 | hold_address, hold_data, hold_wen | at most 100 ps | 7, 2, 7 ps | disturb_hot, schematic |
 | bist_bench, bist_reset | 0 failures, 0 unknown outputs | 0, 0 | March C- over the model in Icarus, both modes, 11 fault cases (one listed miss) |
 | bist_setup_slack, bist_hold_slack | at least 0 ns | 12.09, 0.18 ns | stock flow, slow and fast sky130_fd_sc_hd corners, 5% derate |
@@ -99,7 +100,7 @@ the read path was lightened, doc/energy.rst):
 | output latches and q | 0.53 | 0.40 |
 | total | 4.66 | 2.80 |
 
-All seven planted faults were caught in the CI run of commit 74f1091:
+All seven planted faults were caught in the CI run of commit 674a227:
 test_tap_on_normal (test_split_share), phase_l_on_phase_s (gap_slack),
 column_decode_slip (split), saen_beside_dl (test_reads, a layout fault),
 march_skip_read (bist_bench), model_gap_dropped (model_access_slow_cold)
@@ -117,7 +118,7 @@ Two commands set everything up:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, writes the array and stimulus decks, draws the slice, and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not. On a clean clone with an empty HOME it took 20 minutes on 8 cores (commit 74f1091) |
-| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 66 minutes on 8 cores (the CI run of commit 74f1091, which ended SIGNOFF OPEN on read_energy, held in `signoff/pending`) |
+| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 91 minutes on 8 cores (the CI run of commit 674a227, which ended SIGNOFF OPEN on read_energy, held in `signoff/pending`) |
 
 Other targets:
 
@@ -143,46 +144,46 @@ verdict is SIGNOFF OPEN.
 
 ## Run time
 
-The clean-clone CI run of commit 74f1091 took 66 minutes on 8 cores with 8
-jobs (3937 s for `make test`) and 495 CPU-minutes (user and system time of
-`.ci/run`), against 85 minutes and 623 CPU-minutes for commit 9bbc2d9 and
-64 minutes and 479 CPU-minutes for commit 681a377. Gating wl_en by group
-made each whole-macro run about 30% shorter. The runs of 74f1091, by bench
-(mean wall seconds of each bench's run folders, each run on one thread;
-9bbc2d9 in brackets):
+The clean-clone CI run of commit 674a227 took 91 minutes on 8 cores with 8
+jobs (5475 s for `make test`) and 693 CPU-minutes (user and system time of
+`.ci/run`), against 66 minutes and 495 CPU-minutes for commit 74f1091. The
+share bench, new in 674a227, took 17 CPU-minutes of that. Every bench ran
+1.3 to 2.1 times as long a run as in the run of 74f1091, the offset bench
+too, whose circuit the change left alone, while one column run alone took
+15.5 s of CPU that day, as it did before, so the cores slowed each other far
+more in that run. The runs of
+674a227, by bench (mean wall seconds of each bench's run folders, each run
+on one thread; 74f1091 in brackets):
 
 | Bench | Seconds a run | Runs in CI | CPU-minutes |
 |---|---|---|---|
-| macro (13 row runs) | 1215 (1724) | 13 | 263 (373) |
-| column (5 corners, 400 mismatch samples) | 14.2 (18.0) | 405 | 96 (122) |
-| disturb (100 samples) | 24.1 (27.6) | 100 | 40 (46) |
-| write (5 corners, 100 samples) | 18.3 (20.3) | 105 | 32 (36) |
-| offset (100 samples here, 100 in the slice's configuration on one core) | 4.0, 9.9 (6.4, 19.6) | 200 | 23 (43) |
-| race (5 corners) | 159 (159) | 5 | 13 (13) |
-| setup_hold (5 corners) | 114 (110) | 5 | 10 (9) |
-| gap (5 corners) | 15.1 (15.8) | 5 | 1.3 (1.3) |
+| macro (13 row runs) | 1676 (1215) | 13 | 363 (263) |
+| column (5 corners, 400 mismatch samples) | 18.7 (14.2) | 405 | 126 (96) |
+| disturb (100 samples) | 35.8 (24.1) | 100 | 60 (40) |
+| write (5 corners, 100 samples) | 25.1 (18.3) | 105 | 44 (32) |
+| offset (100 samples here, 100 in the slice's configuration on one core) | 5.9, 17.7 (4.0, 9.9) | 200 | 39 (23) |
+| race (5 corners) | 214 (159) | 5 | 18 (13) |
+| share (5 corners) | 208 (new) | 5 | 17 (new) |
+| setup_hold (5 corners) | 163 (114) | 5 | 14 (10) |
+| gap (5 corners) | 31.2 (15.1) | 5 | 2.6 (1.3) |
 
 The model bench (5 corners and the model's faults), the other faults, the
 stock flow and the controller's benches are not in this table; in the CI
-run of commit 1059cbb they took about 35 CPU-minutes together. During the
-CI run of 9bbc2d9 the machine also ran about 15 CPU-minutes of crossings
-and model runs beside it, which `.ci/run`'s own CPU time leaves out but
-which slowed its runs somewhat. Run to run, the time here varies by 5 to
-35% (two runs of commit 1059cbb's tree took 81 and 94 minutes).
+run of commit 1059cbb they took about 35 CPU-minutes together. Run to run,
+the time here varies by 5 to 40% (two runs of commit 1059cbb's tree took 81
+and 94 minutes).
 
 This is over the project's budget of 450 CPU-minutes and 60 minutes on 8
 cores, and far over the specification's aim of 30 minutes, so
 `signoff/pending` lists it (ci_cpu_budget). The 13 whole-macro runs alone
-take 263 CPU-minutes, so they need two rounds of the 8 cores. The three runs of the project rows address_pass
-and test_mode_pass come after every locked row's runs in signoff's queue,
-so they start only once the mismatch samples are done (52 minutes into the
-rows). The cores also slow each
-other: one column run takes 15.5 s of CPU alone and 19.7 s with 8 at once.
-The ten locked macro runs took 204 CPU-minutes in the run of 74f1091, 1132
-to 1379 s each, so 8 cores need two rounds of them (about 45 minutes) and 2
-cores about 100 minutes, before the rest of the rows; the 30-minute aim
-stays out of reach while the specification runs the whole macro at every
-corner.
+take 263 to 363 CPU-minutes, so they need two rounds of the 8 cores. The
+three runs of the project rows address_pass and test_mode_pass come after
+every locked row's runs in signoff's queue, so they start only once the
+mismatch samples are done (52 minutes into the rows). The ten locked macro
+runs took 282 CPU-minutes in the run of 674a227, 1478 to 1850 s each, so 8
+cores need two rounds of them (about 60 minutes) and 2 cores about 140
+minutes, before the rest of the rows; the 30-minute aim stays out of reach
+while the specification runs the whole macro at every corner.
 
 Every simulation runs on one thread with ngspice's `trtol=1`. The levers
 kept on top of it each moved every row's figure by less than 1% at typ and
@@ -195,6 +196,7 @@ comparison, the ones that were not kept and the step-control reference:
 | `trtol=2` | macro | 0.86 | +0.67% (access) | +0.87% (access) |
 | KLU with bypass | column, write, disturb | 0.40 to 0.63 (one loaded write run 1.21) | 0.30% (test share) | 0.40% (test split) |
 | 1.35 V column samples stop after the normal reads | column | 0.61 | none | none |
+| KLU | share | about 0.5 | under 0.01% | 0.05% (test share) |
 
 Besides these, the macro decks' inputs now change as the clock falls,
 which cut the time points of a cycle by a tenth and moved read energy by
