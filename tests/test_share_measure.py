@@ -104,7 +104,7 @@ def test_known_splits_and_shares(tmp_path):
 
 
 def test_a_test_read_of_the_other_data_gives_a_negative_share(tmp_path):
-    # the first test read, of word 1
+    # the first test read, of word 5
     result, figures = measure(write_run(tmp_path / "share.dat", flipped={len(stimulus.SHARE_WORDS)}))
     assert result.returncode == 0, result.stderr
     assert figures["test_split_mv"][0] == pytest.approx(-200.0, abs=0.5)

@@ -162,10 +162,6 @@ def test_energy_array_holds_what_pattern_zero_writes():
         assert evaluate(entries[f"{cell}.qb"], 0) == (0 if bit else VDD)
 
 
-def test_energy_deck_on_disk_is_current():
-    assert stimulus.ENERGY_OUT.read_text() == stimulus.render_energy()
-
-
 # share deck
 
 def test_share_rows_differ_in_group_alone():

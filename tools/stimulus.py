@@ -49,7 +49,6 @@ ENERGY_ARRAY_PATH = "xcore.xarray"
 # both modes, on an array that holds pattern 0; the first read is not timed
 MODEL_READS = ((61, 0), (60, 0), (0, 0), (60, 1), (0, 1))
 MODEL_CYCLES = len(MODEL_READS)
-MODEL_ARRAY_PATH = "xflest.xcore.xarray"
 
 # share deck: words of select 1 (data 0) and select 2 (data 1) in row 1 of
 # the nearest group and row 15 of the farthest, normal then test mode, on an
@@ -295,7 +294,7 @@ def render_energy():
 
 def render_reads(reads):
     sources = [pwl_line(pin, read_points(pin, reads)) for pin in INPUT_PINS]
-    return deck_text(sources, "array holds pattern 0", written_state(MODEL_ARRAY_PATH))
+    return deck_text(sources, "array holds pattern 0", written_state(ARRAY_PATH))
 
 
 def render():
