@@ -264,7 +264,7 @@ Electrical characteristics
      - 4.48 pJ (limit 3 pJ, not met)
      - extracted
      - typ
-   * - Write cycle; clocked idle cycle
+   * - Write cycle; clocked idle cycle, cen high with address and data held
      - 4.34 pJ; 0.12 pJ
      - extracted
      - typ, energy bench

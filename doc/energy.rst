@@ -70,11 +70,15 @@ instead of 5 ns before the rise (doc/run_time.rst), which gives 6.59 pJ a
 read, 5.14 pJ a write and 0.12 pJ idle on the same bench, because the old
 column's select reopens for a shorter time in the low phase. After the
 read-energy change the bench gives 4.36 pJ a write and 0.12 pJ idle, and
-4.34 pJ and 0.12 pJ on commit b0fa22e. The macro's
-own read_energy at typical is in the README's results table. The row
-read_energy stays in signoff/pending after five recorded attempts, each measured with
-the energy bench at typical on the schematic (the first three with the
-default step control, the fourth with ``trtol=1``):
+4.34 pJ and 0.12 pJ on commit b0fa22e. Each idle figure is for the bench's
+idle cycle, cen high with the address and data held. The input latches are
+not gated by cen, so an idle cycle whose address or data moves also
+switches the latches and the decoders behind them and takes more; no run
+here measures it. The macro's own read_energy at typical is in the README's
+results table. The row read_energy stays in signoff/pending after five
+recorded attempts, each measured with the energy bench at typical on the
+schematic (the first three with the default step control, the fourth with
+``trtol=1``):
 
 .. list-table::
    :header-rows: 1
