@@ -117,8 +117,8 @@ Two commands set everything up:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the cells, writes the array and stimulus decks, draws the slice, and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not. On a clean clone with an empty HOME it took 20 minutes on 8 cores (commit 74f1091) |
-| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 91 minutes on 8 cores (the CI run of commit 674a227, which ended SIGNOFF OPEN on read_energy, held in `signoff/pending`) |
+| `make` | netlists the cells, writes the array and stimulus decks, draws the slice, and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not. On a clean clone with an empty HOME it took 19 minutes on 8 cores (commit ef89604) |
+| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 58 minutes on 8 cores (the CI run of commit ef89604, which ended SIGNOFF OPEN on read_energy, held in `signoff/pending`) |
 
 Other targets:
 
@@ -144,46 +144,45 @@ verdict is SIGNOFF OPEN.
 
 ## Run time
 
-The clean-clone CI run of commit 674a227 took 91 minutes on 8 cores with 8
-jobs (5475 s for `make test`) and 693 CPU-minutes (user and system time of
-`.ci/run`), against 66 minutes and 495 CPU-minutes for commit 74f1091. The
-share bench, new in 674a227, took 17 CPU-minutes of that. Every bench ran
-1.3 to 2.1 times as long a run as in the run of 74f1091, the offset bench
-too, whose circuit the change left alone, while one column run alone took
-15.5 s of CPU that day, as it did before, so the cores slowed each other far
-more in that run. The runs of
-674a227, by bench (mean wall seconds of each bench's run folders, each run
-on one thread; 74f1091 in brackets):
+The clean-clone CI run of commit ef89604 took 58 minutes on 8 cores with 8
+jobs (3458 s for `make test`) and 434 CPU-minutes (user and system time of
+`.ci/run`). The run of commit 674a227, whose benches and circuit are the
+same, took 91 minutes and 693 CPU-minutes on a day when the cores slowed
+each other more: every bench then ran 1.3 to 2.0 times as long a run. The
+runs of ef89604, by bench (mean wall seconds of each bench's run folders,
+each run on one thread; 674a227 in brackets):
 
 | Bench | Seconds a run | Runs in CI | CPU-minutes |
 |---|---|---|---|
-| macro (13 row runs) | 1676 (1215) | 13 | 363 (263) |
-| column (5 corners, 400 mismatch samples) | 18.7 (14.2) | 405 | 126 (96) |
-| disturb (100 samples) | 35.8 (24.1) | 100 | 60 (40) |
-| write (5 corners, 100 samples) | 25.1 (18.3) | 105 | 44 (32) |
-| offset (100 samples here, 100 in the slice's configuration on one core) | 5.9, 17.7 (4.0, 9.9) | 200 | 39 (23) |
-| race (5 corners) | 214 (159) | 5 | 18 (13) |
-| share (5 corners) | 208 (new) | 5 | 17 (new) |
-| setup_hold (5 corners) | 163 (114) | 5 | 14 (10) |
-| gap (5 corners) | 31.2 (15.1) | 5 | 2.6 (1.3) |
+| macro (13 row runs) | 1082 (1676) | 13 | 234 (363) |
+| column (5 corners, 400 mismatch samples) | 10.3 (18.7) | 405 | 70 (126) |
+| disturb (100 samples) | 21.4 (35.8) | 100 | 36 (60) |
+| write (5 corners, 100 samples) | 15.2 (25.1) | 105 | 27 (44) |
+| offset (100 samples here, 100 in the slice's configuration on one core) | 4.3, 10.0 (5.9, 17.7) | 200 | 24 (39) |
+| race (5 corners) | 106 (214) | 5 | 9 (18) |
+| share (5 corners) | 159 (208) | 5 | 13 (17) |
+| setup_hold (5 corners) | 116 (163) | 5 | 10 (14) |
+| gap (5 corners) | 16.9 (31.2) | 5 | 1.4 (2.6) |
 
 The model bench (5 corners and the model's faults), the other faults, the
 stock flow and the controller's benches are not in this table; in the CI
 run of commit 1059cbb they took about 35 CPU-minutes together. Run to run,
-the time here varies by 5 to 40% (two runs of commit 1059cbb's tree took 81
-and 94 minutes).
+the time here varies by up to 60% (434 and 693 CPU-minutes for the same
+benches in the runs of ef89604 and 674a227).
 
-This is over the project's budget of 450 CPU-minutes and 60 minutes on 8
-cores, and far over the specification's aim of 30 minutes, so
-`signoff/pending` lists it (ci_cpu_budget). The 13 whole-macro runs alone
-take 263 to 363 CPU-minutes, so they need two rounds of the 8 cores. The
-three runs of the project rows address_pass and test_mode_pass come after
-every locked row's runs in signoff's queue, so they start only once the
-mismatch samples are done (52 minutes into the rows). The ten locked macro
-runs took 282 CPU-minutes in the run of 674a227, 1478 to 1850 s each, so 8
-cores need two rounds of them (about 60 minutes) and 2 cores about 140
-minutes, before the rest of the rows; the 30-minute aim stays out of reach
-while the specification runs the whole macro at every corner.
+The run of ef89604 met the project's budget of 450 CPU-minutes and 60
+minutes on 8 cores by 16 CPU-minutes and 2 minutes, and the runs of 674a227
+and 74f1091 (495 CPU-minutes, 66 minutes) did not; the specification's aim
+of 30 minutes is far out of reach. `signoff/pending` lists both
+(ci_cpu_budget). The 13 whole-macro
+runs alone take 234 to 363 CPU-minutes, so they need two rounds of the 8
+cores. The three runs of the project rows address_pass and test_mode_pass
+come after every locked row's runs in signoff's queue, so they start only
+once the mismatch samples are done (33 minutes into the rows of ef89604).
+The ten locked macro runs took 178 CPU-minutes in that run, 918 to 1165 s
+each, so 8 cores need two rounds of them (33 minutes there) and 2 cores
+about 90 minutes, before the rest of the rows; the 30-minute aim stays out
+of reach while the specification runs the whole macro at every corner.
 
 Every simulation runs on one thread with ngspice's `trtol=1`. The levers
 kept on top of it each moved every row's figure by less than 1% at typ and
