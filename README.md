@@ -118,7 +118,7 @@ Two commands set everything up:
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, writes the array and stimulus decks, draws the slice, and runs the whole macro at typical (both patterns, the address pass and test mode), showing its progress each minute and ending with signoff's table of bit_errors, access_time, read_energy and the passes against their limits; it exits 0 when every run gave its figures, met or not. On a clean clone with an empty HOME it took 19 minutes on 8 cores (commit ef89604) |
-| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 58 minutes on 8 cores (the CI run of commit ef89604, which ended SIGNOFF OPEN on read_energy, held in `signoff/pending`) |
+| `make test` | builds everything from source, draws the slice, runs the unit tests, runs `signoff run` whole on `signoff/flest.toml` and `signoff/slice.toml`, and prints `signoff/pending`. On a clean clone with an empty HOME it took 58 and 70 minutes on 8 cores (the CI runs of commits ef89604 and 6fa9e0a, each ending SIGNOFF OPEN on read_energy, held in `signoff/pending`) |
 
 Other targets:
 
@@ -167,18 +167,18 @@ each run on one thread; 674a227 in brackets):
 The model bench (5 corners and the model's faults), the other faults, the
 stock flow and the controller's benches are not in this table; in the CI
 run of commit 1059cbb they took about 35 CPU-minutes together. Run to run,
-the time here varies by up to 60% (434 and 693 CPU-minutes for the same
-benches in the runs of ef89604 and 674a227).
+the time here varies by up to 60%: the same benches took 434, 533 and 693
+CPU-minutes in the runs of ef89604, 6fa9e0a and 674a227.
 
 The run of ef89604 met the project's budget of 450 CPU-minutes and 60
-minutes on 8 cores by 16 CPU-minutes and 2 minutes, and the runs of 674a227
-and 74f1091 (495 CPU-minutes, 66 minutes) did not; the specification's aim
-of 30 minutes is far out of reach. `signoff/pending` lists both
-(ci_cpu_budget). The 13 whole-macro
-runs alone take 234 to 363 CPU-minutes, so they need two rounds of the 8
-cores. The three runs of the project rows address_pass and test_mode_pass
-come after every locked row's runs in signoff's queue, so they start only
-once the mismatch samples are done (33 minutes into the rows of ef89604).
+minutes on 8 cores by 16 CPU-minutes and 2 minutes, and the runs of 6fa9e0a
+(533 CPU-minutes, 70 minutes), 674a227 and 74f1091 (495 CPU-minutes, 66
+minutes) did not; the specification's aim of 30 minutes is far out of
+reach. `signoff/pending` lists both (ci_cpu_budget). The 13 whole-macro runs
+alone take 234 to 363 CPU-minutes, so they need two rounds of the 8 cores.
+The three runs of the project rows address_pass and test_mode_pass come
+after every locked row's runs in signoff's queue, so they start only once
+the mismatch samples are done (33 minutes into the rows of ef89604).
 The ten locked macro runs took 178 CPU-minutes in that run, 918 to 1165 s
 each, so 8 cores need two rounds of them (33 minutes there) and 2 cores
 about 90 minutes, before the rest of the rows; the 30-minute aim stays out
